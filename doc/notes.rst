@@ -1,0 +1,54 @@
+Design notes
+============
+
+Each note is a failure met while the first cut was built, with its cause and the fix.
+
+Power-down current through the core's input pair
+-------------------------------------------------
+
+The first core drew 194 nA in power-down at ss, 0 C. Junction leakage from the mirror's drains lifted VA to 0.45 V, because the pnp passes almost nothing at that level when cold. That turned on the lvt pair between the n1 park (VDD) and a park switch on the tail (VSS). We dropped the tail's park switch. The tail now sits between two devices that are off, and the macro draws 2 nA at the fast corner.
+
+Core loop gain broken through a local loop
+------------------------------------------
+
+The first loop-gain run read 94 dB and a pole near 1 kHz. The pfet that loads the second stage had its gate on PG and its drain on OA, so the break between OA and PG also cut that device's own diode loop. It is now a true diode on OA, and PG is only the mirror's gate line. The break then cuts the main loop alone.
+
+Core phase margin of 15 degrees
+-------------------------------
+
+With a single-unit diode on OA, the PG line (about 1.3 pF of mirror gates) made a pole near 1.5 MHz, just above the 1.6 MHz crossing. The diode on OA is now short and carries about four units of current, so PG's impedance is lower. The second stage is a long, low-gm nfet, so the gain after n2 is the ratio of the two overdrives. The accuracy is set by the first stage's gain, which did not change.
+
+Relaxation at start
+-------------------
+
+With n2 parked at VSS, the second stage was off at release. The op-amp's tail is biased from PG, so it was starved until the kick had pulled PG down, and the kick then fired over and over while n2 crept up. VREF took 2.9 us to settle within 2 mV at the slow corner. n2 now waits at VDD, and a PDB switch in the second stage's source keeps that stage off in power-down. At release the second stage pulls PG down at once and the op-amp slews n2 back with a full tail. VREF settles in 0.55 to 0.68 us.
+
+Core offset at ff, 85 C, 1.62 V
+-------------------------------
+
+Over the supply sweep at the fast corner, VREF fell 11 mV at 1.62 V. The second stage needed 1.38 V on n2 there, which left the output-side lvt load 0.24 V and out of saturation, so the first stage lost its gain. The second stage is now 2/8 instead of 1/8, so n2 sits near 1.07 V. The compensation capacitor went from 0.8 to 1.6 pF to hold the margin. VREF now moves 2.1 mV over the supply range at that corner.
+
+Receiver leakage
+----------------
+
+A pfet_01v8 at L = 0.15 leaks about 50 nA per um at ff, 85 C. The receivers stay powered in power-down, and the first cut drew 169 nA there. Every pfet in roval_ctl is now 0.35 long, and the block draws 0.09 nA at the fast corner.
+
+Kick on VBUF when boost ends
+----------------------------
+
+Switching the boost tail off at once lifted the follower's tail node by 0.1 V. The pair's gate charge then drew through VREF's 1 uA diode and moved VBUF by 12 to 27 mV. The boost bias is now held on a capacitor-like node that a small sink discharges, so the boost current fades by e about every microsecond. The error after READY is at most 1.3 mV.
+
+Follower margin at small loads
+------------------------------
+
+The pair's gate puts VREF's node, driven by a 1 uA diode, inside the follower's loop. That cost 7 to 13 degrees at a 1 pF load. A 1.6 pF MIM capacitor at VBUF keeps the margin at 65.7 degrees or more with 1 pF outside.
+
+One analysis per co-simulated deck
+----------------------------------
+
+A deck that runs the sequencer through ``d_cosim`` can run only one analysis, because the Icarus simulation cannot be restarted ("This VVP simulation has already run"). The wake and frame benches therefore cannot solve the operating point before their transient. They carry a second copy of the macro on its own supply, held at the conducting point by the transient's initial solve.
+
+Inputs set at time zero
+-----------------------
+
+The Icarus shim can lose an input that already has its value at t = 0. Every source in the sequencer harness starts at 0 V and moves after t = 0, and PD reaches the RTL through a gate that opens at 16 ns.
