@@ -23,26 +23,33 @@ iprobe 0 oa dc 0 ac 0
 
 .control
 set num_threads=1
+save v(oa) v(pg) v(vref) i(vprobe)
 op
-ac dec 20 10 1g
-let vreturn = v(oa)
-let vforward = v(pg)
-alter vprobe acmag=0
-alter iprobe acmag=1
-ac dec 20 10 1g
 
-* Middlebrook's voltage and current ratios combined into the loop gain
-let iforward = -i(vprobe)
-let ireturn = 1 - iforward
-let tv = -ac1.vreturn/ac1.vforward
-let ti = ireturn/iforward
-let loop = (tv*ti - 1)/(tv + ti + 2)
-let loop_db = db(loop)
-let loop_deg = 180*cph(loop)/pi
-meas ac gain_db find loop_db at=10
-meas ac ugf_hz when loop_db=0
-meas ac phase_ugf find loop_deg when loop_db=0
-let pm_deg = 180 + phase_ugf
-print pm_deg
+* A core that has not started leaves VREF near 0 V, and its loop gain means nothing.
+if v(vref) > 0.5
+  ac dec 20 10 1g
+  let vreturn = v(oa)
+  let vforward = v(pg)
+  alter vprobe acmag=0
+  alter iprobe acmag=1
+  ac dec 20 10 1g
+
+  * Middlebrook's voltage and current ratios combined into the loop gain
+  let iforward = -i(vprobe)
+  let ireturn = 1 - iforward
+  let tv = -ac1.vreturn/ac1.vforward
+  let ti = ireturn/iforward
+  let loop = (tv*ti - 1)/(tv + ti + 2)
+  let loop_db = db(loop)
+  let loop_deg = 180*cph(loop)/pi
+  meas ac gain_db find loop_db at=10
+  meas ac ugf_hz when loop_db=0
+  meas ac phase_ugf find loop_deg when loop_db=0
+  let pm_deg = 180 + phase_ugf
+  print pm_deg
+else
+  echo "core loop: macro did not start"
+end
 .endc
 .end

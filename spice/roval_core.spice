@@ -48,7 +48,8 @@ xpld1 n1 n1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 
 xpld2 n2 n1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * SECOND STAGE
-* The PG diode is the stage's load, so the loop sets the whole mirror through one unit current.
+* The short diode on OA is this stage's load. It keeps PG's impedance low, so PG's pole sits
+* above the loop's crossing, and the gain after n2 is just the ratio of the two overdrives.
 xncs OA n2 cs VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; n2 clear of the load at ff, 85 C, 1.62 V
 xncsen cs PDB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; off in power-down
 xpdio OA OA VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 4 units of current on a small gate
