@@ -59,7 +59,7 @@ make test     # what CI runs: builds the sequencer, signoff run on every configu
 
 `make bench BENCH=wake CORNER=slow` runs any bench at one corner. The benches are dc, drift, offset, wake, follower_loop, core_loop, supply, line, frame, startup and resistor. `PDK_ROOT` must hold sky130A.
 
-A whole `make test` took 40 s of wall time (3 min 18 s of CPU) on 8 cores, measured on a clean clone. The longest single deck is the frame bench, at 27 s of CPU at the slow corner.
+A whole `make test` took 42 s of wall time (3 min 20 s of CPU) on 8 cores, in a clean clone of commit cde68ac run through `.ci/run`. The longest single deck is the frame bench, at 27 s of CPU at the slow corner.
 
 ## Sign-off
 
