@@ -4,31 +4,31 @@
 * which alone would exceed the macro's power-down budget, because this block stays powered.
 
 * PD RECEIVER
-xm1 pd_i PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light pin load
-xm2 pd_i PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet
+xm1 pd_i PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, light pin load
+xm2 pd_i PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice the nfet
 
 * PDA DRIVER
-xm3 PDA pd_i VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.3 ns fall into 50 fF at ss
-xm4 PDA pd_i VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1.2 ns rise into 50 fF at ss
+xm3 PDA pd_i VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 0.3 ns fall into 50 fF at ss
+xm4 PDA pd_i VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1.2 ns rise into 50 fF at ss
 
 * PDB DRIVER
-xm5 pd_r pd_i VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives one gate pair
-xm6 pd_r pd_i VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet
-xm7 PDB pd_r VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.3 ns fall into 50 fF at ss
-xm8 PDB pd_r VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1.2 ns rise into 50 fF at ss
+xm5 pd_r pd_i VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, drives one gate pair
+xm6 pd_r pd_i VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice the nfet
+xm7 PDB pd_r VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 0.3 ns fall into 50 fF at ss
+xm8 PDB pd_r VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1.2 ns rise into 50 fF at ss
 
 * BST DRIVER
-xm9 bst_i BOOST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light pin load
-xm10 bst_i BOOST VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet
-xm11 BST bst_i VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 10 fF needs no more than minimum
-xm12 BST bst_i VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet
+xm9 bst_i BOOST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, light pin load
+xm10 bst_i BOOST VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice the nfet
+xm11 BST bst_i VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 10 fF needs no more than minimum
+xm12 BST bst_i VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice the nfet
 
 * WIRE LOAD ESTIMATES
 cw1 pd_i VSS 1f
 cw2 pd_r VSS 1f
 cw3 bst_i VSS 1f
-cw4 PDA VSS 5f $ runs to every block
-cw5 PDB VSS 5f $ runs to every block
+cw4 PDA VSS 5f ; runs to every block
+cw5 PDB VSS 5f ; runs to every block
 cw6 BST VSS 2f
 
 .ends
