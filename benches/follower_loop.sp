@@ -6,11 +6,12 @@ ROVAL follower loop gain, broken between VBUF and FB
 .include spice/roval_follower.spice
 
 .param cload=10p
+.param boost=0
 
 vdd vdd 0 {vdd}
 vpd pdsrc 0 0
 rpd pdsrc pd 1k
-vboost boostsrc 0 0
+vboost boostsrc 0 {boost*vdd}
 rboost boostsrc boost 1k
 
 * MACRO WITH THE FOLLOWER LOOP OPENED

@@ -22,6 +22,8 @@ let err_ramp = abs(vref_ramp - vref_solved)
 let err_release = abs(vref_release - vref_solved)
 compose errors values $&err_ramp $&err_release
 let state_err_mv = 1000*maximum(errors)
-print vref_err_mv state_err_mv
+let vref_ramp_mv = 1000*vref_ramp
+let vref_release_mv = 1000*vref_release
+print vref_err_mv state_err_mv vref_ramp_mv vref_release_mv
 .endc
 .end

@@ -6,7 +6,9 @@ Each note is a failure met while the first cut was built, with its cause and the
 Power-down current through the core's input pair
 -------------------------------------------------
 
-The first core drew 194 nA in power-down at ss, 0 C. Junction leakage from the mirror's drains lifted VA to 0.45 V, because the pnp passes almost nothing at that level when cold. That turned on the lvt pair between the n1 park (VDD) and a park switch on the tail (VSS). We dropped the tail's park switch. The tail now sits between two devices that are off, and the macro draws 2 nA at the fast corner.
+The first core drew 194 nA in power-down at ss, 0 C. Junction leakage from the mirror's drains lifted VA to 0.45 V, because the pnp passes almost nothing at that level when cold. That turned on the lvt pair between the n1 park (VDD) and a park switch on the tail (VSS). We first dropped the tail's park switch and left the tail between two devices that are off.
+
+Every node is now parked. VA and VB each have a long switch to VSS, which also parks the resistor string, so the pair's gates are low and the pair is off before its tail switch can open a path. The tail switches of the core and the follower are back, and the macro draws about 1.5 nA at the fast corner.
 
 Core loop gain broken through a local loop
 ------------------------------------------
@@ -52,3 +54,8 @@ Inputs set at time zero
 -----------------------
 
 The Icarus shim can lose an input that already has its value at t = 0. Every source in the sequencer harness starts at 0 V and moves after t = 0, and PD reaches the RTL through a gate that opens at 16 ns.
+
+Slower wake with the pair's gates parked
+----------------------------------------
+
+Parking VA and VB at VSS slowed the wake at the slow corner from 0.844 to 0.857 us. After a release VB lags VA, because the 1x branch charges the pair's gate and the resistor string alone. Until it catches up, n2 stays high, the second stage holds PG low, and the copy drives VREF past its final value. The second stage's enable switch is now a minimum device (0.42/0.15 in place of 1/0.15), which limits that stage's current at release. The wake is now shorter than before at every corner. The cost is a slightly weaker second stage in the settled loop, which raises the error after READY by at most 0.004 mV.

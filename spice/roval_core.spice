@@ -51,7 +51,7 @@ xpld2 n2 n1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 
 * The short diode on OA is this stage's load. It keeps PG's impedance low, so PG's pole sits
 * above the loop's crossing, and the gain after n2 is just the ratio of the two overdrives.
 xncs OA n2 cs VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; n2 clear of the load at ff, 85 C, 1.62 V
-xncsen cs PDB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; off in power-down
+xncsen cs PDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, limits the PG dip at release
 xpdio OA OA VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 4 units of current on a small gate
 xccomp VSS n2 VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=14 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; dominant pole, 1.6 pF
 
@@ -61,13 +61,9 @@ xsn1 n1 PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 * n2 waits at VDD, so at release the second stage pulls PG down at once and the op-amp slews back with a full tail.
 xsn2 n2 PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsnb nb PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The pair's gates go to VSS with the resistor string, so the pair is off before its tail is parked.
+xsva va PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long, equal leakage on both inputs
+xsvb vb PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long, equal leakage on both inputs
+xstail tail PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* WIRE LOAD ESTIMATES
-cwpg PG VSS 40f
-cwoa OA VSS 5f
-cwva va VSS 10f
-cwvb vb VSS 10f
-cweb eb VSS 5f
-cwn1 n1 VSS 5f
-cwn2 n2 VSS 5f
 .ends roval_core

@@ -66,6 +66,7 @@ xsbias nbias PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 xsboost nboost PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum switch
 xsbd nbd PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum switch
 xsmirror nmirror PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum switch
+xstail ntail PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pair's gates are parked too
 xsout VBUF PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; parks 12 pF in 70 ns
 
 * WIRE LOAD ESTIMATES
@@ -74,4 +75,5 @@ cwboost nboost VSS 3f
 cwtail ntail VSS 5f
 cwmirror nmirror VSS 3f
 cwout VBUF VSS 10f
+cwpg PG VSS 15f ; a third of the PG and OA wire from the drawn core
 .ends roval_follower

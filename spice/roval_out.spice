@@ -10,4 +10,5 @@ xsref VREF PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 
 * WIRE LOAD ESTIMATES
 cwref VREF VSS 20f
+cwpg PG VSS 15f ; a third of the PG and OA wire from the drawn core
 .ends roval_out

@@ -12,4 +12,5 @@ xnen kx PDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 
 * WIRE LOAD ESTIMATES
 cwkick kick VSS 3f
+cwpg PG VSS 15f ; a third of the PG and OA wire from the drawn core
 .ends roval_start
