@@ -8,8 +8,16 @@ BENCH ?= frame
 CORNER ?= typ
 
 VVP := build/rtl/roval_seq.vvp
+LAYOUT := build/layout/roval_core.gds
+MAGIC ?= magic
+PYTHON_EXE ?= python3
 
-.PHONY: all frame bench test rtl check-pdk check-bench clean
+CROSSINGS := crossings/roval_crossings.toml
+CROSSING_BENCHES := $(shell awk -F'"' '/^\[\[bench\]\]/ {bench = 1; next} bench && /^name/ {print $$2; bench = 0}' $(CROSSINGS))
+CROSSING_CORNERS := $(shell awk -F'"' '/^\[\[corner\]\]/ {corner = 1; next} corner && /^name/ {print $$2; corner = 0}' $(CROSSINGS))
+CROSSING_JOBS ?= 3
+
+.PHONY: all frame bench test crossings rtl layout picture check-pdk check-bench clean
 
 all: frame
 
@@ -21,11 +29,39 @@ bench: check-pdk check-bench rtl
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # what CI runs: build from source, every configuration whole, then the open items
-test: check-pdk rtl
+test: check-pdk rtl layout
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
+# crossings of the locked corners, outside CI, into doc/crossings.rst
+crossings: check-pdk rtl layout
+	$(SIGNOFF) validate $(CROSSINGS)
+	python3 crossings/table.py --check $(CROSSINGS)
+	rm -rf build/crossings
+	@mkdir -p build/crossings
+	cp $(LAYOUT) build/crossings/roval_core.gds
+	@$(MAKE) --no-print-directory -j$(CROSSING_JOBS) $(addprefix crossing-,$(CROSSING_BENCHES))
+	python3 crossings/table.py $(CROSSINGS) build/crossings doc/crossings.rst
+
+# A bench's corners run one after another, because two corners of one bench would share a run folder.
+crossing-%:
+	@for corner in $(CROSSING_CORNERS); do \
+	  echo "crossings: $* at $$corner"; \
+	  $(SIGNOFF) sim $(CROSSINGS) $* --corner $$corner -j 1 > build/crossings/$*.$$corner.log 2>&1; \
+	  echo $$? > build/crossings/$*.$$corner.status; \
+	done
+
 rtl: $(VVP)
+
+# The core is redrawn on every call, because it takes a second and a stale GDS would pass a fault.
+layout: check-pdk
+	@mkdir -p $(dir $(LAYOUT))
+	rm -f $(LAYOUT)
+	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/roval_core.tcl < /dev/null > build/layout/magic.log 2>&1
+	@test -s $(LAYOUT) || { tail -20 build/layout/magic.log; echo "error: magic wrote no $(LAYOUT)"; exit 1; }
+
+picture: layout
+	$(PYTHON_EXE) layout/picture.py $(LAYOUT) doc/roval_core.png
 
 $(VVP): rtl/roval_seq.sv
 	@mkdir -p $(dir $@)

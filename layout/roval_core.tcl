@@ -1,0 +1,400 @@
+units microns
+drc off
+load roval_core -silent
+box values 0 0 0 0
+
+# DEVICES BY ROW
+# Rows run from the bottom block B up to the mirror M, and each lists its devices left to right.
+# A pin is a terminal, its net and where it goes: u or d to a track in the channel above or
+# below the row, r to the row's own ring rail.
+set rows {B N2 N1 P M}
+set row(N2) {
+    xsva    nfet_01v8     {w 0.42 l 1}    {d va u g PD u s VSS r}
+    xsvb    nfet_01v8     {w 0.42 l 1}    {d vb u g PD u s VSS r}
+    xnbias  nfet_01v8     {w 2 l 4}       {d nb u g nb u s VSS r}
+    xntail1 nfet_01v8     {w 2 l 4}       {d tail u g nb u s VSS r}
+    xntail2 nfet_01v8     {w 2 l 4}       {d tail u g nb u s VSS r}
+    xstail  nfet_01v8     {w 0.42 l 0.15} {d tail u g PD u s VSS r}
+    xsnb    nfet_01v8     {w 0.42 l 0.15} {d nb u g PD u s VSS r}
+}
+set row(N1) {
+    xncsen  nfet_01v8     {w 0.42 l 0.15} {d cs d g PDB u s VSS r}
+    xncs    nfet_01v8     {w 2 l 8}       {d OA u g n2 u s cs d}
+    xnin1a  nfet_01v8_lvt {w 4 l 8}       {d n1 u g va d s tail d}
+    xnin2a  nfet_01v8_lvt {w 4 l 8}       {d n2 u g vb d s tail d}
+    xnin2b  nfet_01v8_lvt {w 4 l 8}       {d n2 u g vb d s tail d}
+    xnin1b  nfet_01v8_lvt {w 4 l 8}       {d n1 u g va d s tail d}
+}
+set row(P) {
+    xspg    pfet_01v8     {w 1 l 0.15}    {d PG u g PDB u s VDD r}
+    xpdio   pfet_01v8     {w 4 l 1}       {d OA d g OA d s VDD r}
+    xsn1    pfet_01v8     {w 0.42 l 0.15} {d n1 d g PDB u s VDD r}
+    xsn2    pfet_01v8     {w 0.42 l 0.15} {d n2 d g PDB u s VDD r}
+    xpld1   pfet_01v8_lvt {w 4 l 8}       {d n1 d g n1 d s VDD r}
+    xpld2   pfet_01v8_lvt {w 4 l 8}       {d n2 d g n1 d s VDD r}
+}
+# Mirror units share one gate line. The bias unit's lower gate contact takes PG to its track,
+# and the dummies are tied off to VDD, so LVS drops them.
+set mirror {w 4 l 4}
+set row(M) [subst {
+    xdummy1 pfet_01v8     {$mirror}      {d VDD r g VDD r s VDD r}
+    xmbias  pfet_01v8     {$mirror}      {d nb d g PG d s VDD r}
+    xma1    pfet_01v8     {$mirror}      {d va d s VDD r}
+    xma2    pfet_01v8     {$mirror}      {d va d s VDD r}
+    xma3    pfet_01v8     {$mirror}      {d va d s VDD r}
+    xma4    pfet_01v8     {$mirror}      {d va d s VDD r}
+    xmb     pfet_01v8     {$mirror}      {d vb d s VDD r}
+    xma5    pfet_01v8     {$mirror}      {d va d s VDD r}
+    xma6    pfet_01v8     {$mirror}      {d va d s VDD r}
+    xma7    pfet_01v8     {$mirror}      {d va d s VDD r}
+    xma8    pfet_01v8     {$mirror}      {d va d s VDD r}
+    xdummy2 pfet_01v8     {$mirror}      {d VDD r g VDD r s VDD r}
+}]
+set row(B) {}
+
+set resistor {w 0.69 l 27.3 nx 10}  ;# eight segments and a dummy at each end
+set capacitor {w 14 l 14}
+set pnp_pitch 6.44
+set pnp_cell 6.7
+set track_pitch 0.8
+
+# DRAWING HELPERS
+proc grid {value} { return [expr {round($value * 200) / 200.0}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
+    paint $layer
+}
+
+proc via1 {x y {long y}} {
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    if {$long eq "y"} {set dx 0.13; set dy 0.19} else {set dx 0.19; set dy 0.13}
+    foreach layer {metal1 metal2} {
+        rect $layer [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
+    }
+}
+
+proc via2 {x y} {
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    rect metal2 [expr {$x - 0.14}] [expr {$y - 0.2}] [expr {$x + 0.14}] [expr {$y + 0.2}]
+    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
+proc riser {x y1 y2 {width 0.2}} {
+    set half [expr {$width / 2.0}]
+    rect metal2 [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
+}
+
+proc place {name x y} {
+    select cell $name
+    lassign [select bbox] left bottom
+    move e [grid [expr {$x - $left}]]
+    move n [grid [expr {$y - $bottom}]]
+    select clear
+}
+
+# DEVICE CELLS
+# Every generated device sits in its own guard ring, with met1 on the ring's top and bottom.
+# Each is generated at its own spot below the layout, because Magic refuses to stack two
+# copies of one cell, and is moved into place later.
+set spot 0
+proc generate {inst device parameters} {
+    global spot origin
+    set origin($inst) [list [expr {$spot * 40}] -200]
+    box values {*}$origin($inst) {*}$origin($inst)
+    magic::gencell sky130::sky130_fd_pr__$device $inst {*}$parameters
+    incr spot
+    if {$device eq "pnp_05v5_W3p40L3p40"} { return {} }
+    lassign [cellname list property [instance list celldef $inst] FIXED_BBOX] - - hx hy
+    return [list $hx $hy]
+}
+
+foreach name $rows {
+    foreach {inst device sizes terminals} $row($name) {
+        set half($inst) [generate $inst $device [concat $sizes viagb 100 viagt 100]]
+        set size($inst) $sizes
+        set kind($inst) [string index $device 0]
+    }
+}
+lassign [generate xr res_high_po_0p69 [concat $resistor viagb 100 viagt 100]] rx ry
+set size(xccomp) $capacitor
+set kind(xccomp) n
+set half(xccomp) [generate xccomp nfet_01v8 [concat $size(xccomp) viagb 100 viagt 100]]
+for {set i 0} {$i < 9} {incr i} {
+    generate xq$i pnp_05v5_W3p40L3p40 {}
+}
+
+# TRACKS
+# A channel holds the tracks of the row above on top and those of the row below underneath,
+# so that stubs from the two rows never overlap.
+set pins(B) {va u eb u vb u n2 u}
+foreach name [lrange $rows 1 end] {
+    set pins($name) {}
+    foreach {inst device sizes terminals} $row($name) {
+        foreach {terminal net where} $terminals { lappend pins($name) $net $where }
+    }
+}
+for {set i 0} {$i < [llength $rows] - 1} {incr i} {
+    set tracks($i) {}
+    foreach {net where} $pins([lindex $rows [expr {$i + 1}]]) {
+        if {$where eq "d" && [lsearch $tracks($i) "hi $net"] < 0} { lappend tracks($i) "hi $net" }
+    }
+    foreach {net where} $pins([lindex $rows $i]) {
+        if {$where eq "u" && [lsearch $tracks($i) "lo $net"] < 0} { lappend tracks($i) "lo $net" }
+    }
+}
+
+# BOTTOM BLOCK
+# Pnp array, resistor and MOS capacitor, with their guard rings on one VSS bus at y = 0.
+for {set i 0} {$i < 9} {incr i} {
+    set column [expr {$i % 3}]
+    set line [expr {$i / 3}]
+    set x0 [expr {$column * $pnp_pitch - 0.385}]
+    set y0 [expr {$line * $pnp_pitch - 0.385}]
+    place xq$i $x0 $y0
+    rect locali [expr {$x0 + 0.4}] [expr {$y0 + 3.0}] [expr {$x0 + 1.15}] [expr {$y0 + 3.7}]
+    set emitter($column,$line) [list [expr {$x0 + 3.35}] [expr {$y0 + 3.35}]]
+}
+set ring {0,0 1,0 2,0 2,1 2,2 1,2 0,2 0,1 0,0}
+for {set i 0} {$i < 8} {incr i} {
+    lassign $emitter([lindex $ring $i]) xa ya
+    lassign $emitter([lindex $ring [expr {$i + 1}]]) xb yb
+    rect metal1 [expr {min($xa, $xb) - 0.5}] [expr {min($ya, $yb) - 0.5}] [expr {max($xa, $xb) + 0.5}] [expr {max($ya, $yb) + 0.5}]
+}
+set array_right [expr {2 * $pnp_pitch + $pnp_cell - 0.385}]
+rect mcon 0.3 -0.085 [expr {$array_right - 0.7}] 0.085
+
+set res_left [expr {$array_right + 1.5}]
+set res_x [expr {$res_left + $rx}]
+lassign $origin(xr) ox oy
+select cell xr
+move e [grid [expr {$res_left - $ox}]]
+move n [grid [expr {-$oy}]]
+select clear
+for {set k 0} {$k < 10} {incr k} {
+    set pad($k) [expr {$res_x - 5.265 + 1.17 * $k}]
+}
+set top_pad [expr {2 * $ry - 0.595 - 2.105 / 2}]
+set bottom_pad [expr {0.595 + 2.105 / 2}]
+foreach {first end} {1 bottom 2 top 3 bottom 4 top 5 bottom 6 top 7 bottom} {
+    set y [set ${end}_pad]
+    rect metal1 [expr {$pad($first) - 0.295}] [expr {$y - 1.05}] [expr {$pad([expr {$first + 1}]) + 0.295}] [expr {$y + 1.05}]
+}
+foreach k {0 9} {
+    rect metal1 [expr {$pad($k) - 0.295}] 0 [expr {$pad($k) + 0.295}] $bottom_pad
+    rect metal1 [expr {$pad($k) - 0.295}] $top_pad [expr {$pad($k) + 0.295}] [expr {2 * $ry}]
+}
+lassign $half(xccomp) cx cy
+set centre(xccomp) [list [expr {$res_x + $rx + 1.5 + $cx}] $cy]
+set block_right [expr {$res_x + $rx + 1.5 + 2 * $cx}]
+set block_top [expr {2 * $ry}]
+
+# ROW PLACEMENT
+set y [expr {$block_top + ([llength $tracks(0)] + 1) * $track_pitch + 0.4}]
+for {set i 1} {$i < [llength $rows]} {incr i} {
+    set name [lindex $rows $i]
+    set x 0
+    set height 0
+    set previous 0
+    foreach {inst device sizes terminals} $row($name) {
+        lassign $half($inst) hx hy
+        if {$previous != 0 && $hy != $previous} { set x [expr {$x + 0.5}] }
+        set centre($inst) [list [expr {$x + $hx}] [expr {$y + $hy}]]
+        set x [expr {$x + 2 * $hx}]
+        set height [expr {max($height, 2 * $hy)}]
+        set previous $hy
+    }
+    set rail($name) [list $y $x]
+    set channel_top([expr {$i - 1}]) $y
+    if {$i < [llength $rows] - 1} {
+        set y [expr {$y + $height + ([llength $tracks($i)] + 1) * $track_pitch + 0.4}]
+    }
+}
+set rail(B) [list 0 $block_right]
+foreach inst [array names centre] {
+    lassign $centre($inst) x y
+    lassign $half($inst) hx hy
+    lassign $origin($inst) ox oy
+    select cell $inst
+    move e [grid [expr {$x - $hx - $ox}]]
+    move n [grid [expr {$y - $hy - $oy}]]
+    select clear
+}
+# Rings of equal height share a side, so the top rails are drawn through to the shared side.
+# Gate pads of short devices are widened to the metal1 minimum area.
+foreach inst [array names centre] {
+    lassign $centre($inst) x y
+    lassign $half($inst) hx hy
+    rect metal1 [expr {$x - $hx}] [expr {$y + $hy - 0.115}] [expr {$x + $hx}] [expr {$y + $hy + 0.115}]
+    set w [expr {double([dict get $size($inst) w])}]
+    if {[dict get $size($inst) l] < 1} {
+        set gap [expr {$kind($inst) eq "p" ? 0.32 : 0.275}]
+        foreach sign {-1 1} {
+            set py [expr {$y + $sign * ($w / 2 + $gap)}]
+            rect metal1 [expr {$x - 0.19}] [expr {$py - 0.13}] [expr {$x + 0.19}] [expr {$py + 0.13}]
+        }
+    }
+}
+
+lassign $centre(xmbias) first gate_y
+lassign $centre(xma8) last
+set gate_y [expr {$gate_y + [dict get $mirror w] / 2.0 + 0.32}]
+rect metal1 [expr {$first - 1.98}] [expr {$gate_y - 0.115}] [expr {$last + 1.98}] [expr {$gate_y + 0.115}]
+
+proc track_y {channel side net} {
+    global tracks channel_top track_pitch
+    set index [lsearch $tracks($channel) "$side $net"]
+    return [expr {$channel_top($channel) - ($index + 1) * $track_pitch}]
+}
+
+# PINS
+# A gate shorter than 1 um takes its via beside the source, clear of the drain's stub.
+proc pin {inst terminal net where row_index} {
+    global centre half size kind track_x
+    lassign $centre($inst) x y
+    lassign $half($inst) hx hy
+    set w [expr {double([dict get $size($inst) w])}]
+    set l [expr {double([dict get $size($inst) l])}]
+    set offset [expr {$l / 2 + 0.145}]
+    switch $terminal {
+        s { set px [expr {$x - $offset}]; set py $y; set long y }
+        d { set px [expr {$x + $offset}]; set py $y; set long y }
+        g {
+            set gap [expr {$kind($inst) eq "p" ? 0.32 : 0.275}]
+            set sign [expr {$where eq "d" ? -1 : 1}]
+            set py [expr {$y + $sign * ($w / 2 + $gap)}]
+            set px $x
+            if {$l < 1} {
+                set px [expr {$x - $l / 2 - 0.545}]
+                rect metal1 [expr {$px - 0.19}] [expr {$py - 0.13}] $x [expr {$py + 0.13}]
+            }
+            set long x
+        }
+    }
+    via1 $px $py $long
+    if {$where eq "r"} {
+        via1 $px [expr {$y - $hy}] x
+        riser $px $py [expr {$y - $hy}]
+        return
+    }
+    if {$where eq "u"} {
+        set channel $row_index
+        set side lo
+    } else {
+        set channel [expr {$row_index - 1}]
+        set side hi
+    }
+    set ty [track_y $channel $side $net]
+    riser $px $py $ty
+    via2 $px $ty
+    lappend track_x($channel,$side,$net) $px
+}
+
+for {set i 1} {$i < [llength $rows]} {incr i} {
+    foreach {inst device sizes terminals} $row([lindex $rows $i]) {
+        foreach {terminal net where} $terminals { pin $inst $terminal $net $where $i }
+    }
+}
+foreach {inst terminal net where} {xccomp g n2 u xccomp s VSS r xccomp d VSS r} {
+    pin $inst $terminal $net $where 0
+}
+foreach {net x y} [list va {*}$emitter(1,1) eb {*}$emitter(2,2) vb $pad(1) $top_pad eb $pad(8) $top_pad] {
+    via1 $x $y
+    set ty [track_y 0 lo $net]
+    riser $x $y $ty
+    via2 $x $ty
+    lappend track_x(0,lo,$net) $x
+}
+
+# RISERS AND TRACKS
+# A net with tracks in more than one channel gets a riser of its own left of the rows. A net on
+# both sides of one channel is joined in the first gap among that channel's stubs near its pins.
+proc gap_near {channel x} {
+    global stubs
+    for {set step 0} {1} {incr step} {
+        foreach candidate [list [expr {$x + 0.1 * $step}] [expr {$x - 0.1 * $step}]] {
+            set clear 1
+            foreach stub $stubs($channel) {
+                if {abs($stub - $candidate) < 0.7} { set clear 0; break }
+            }
+            if {$clear} { return [grid $candidate] }
+        }
+    }
+}
+
+foreach key [array names track_x] {
+    lassign [split $key ,] channel side net
+    lappend levels($net) [track_y $channel $side $net]
+    lappend channels($net) $channel
+    lappend stubs($channel) {*}$track_x($key)
+}
+set risers {VSS VDD}
+foreach net [lsort [array names channels]] {
+    if {[llength [lsort -unique $channels($net)]] > 1} { lappend risers $net }
+}
+set index 0
+foreach net $risers {
+    set end_x($net) [expr {-1.2 - $index * $track_pitch}]
+    incr index
+}
+foreach net [array names channels] {
+    if {$net ni $risers && [llength $levels($net)] == 2} {
+        set channel [lindex $channels($net) 0]
+        set xs [concat $track_x($channel,hi,$net) $track_x($channel,lo,$net)]
+        set end_x($net) [gap_near $channel [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2}]]
+        lappend stubs($channel) $end_x($net)
+        riser $end_x($net) {*}$levels($net)
+    }
+}
+foreach key [array names track_x] {
+    lassign [split $key ,] channel side net
+    set ty [track_y $channel $side $net]
+    set xs $track_x($key)
+    if {[info exists end_x($net)]} {
+        lappend xs $end_x($net)
+        via2 $end_x($net) $ty
+    }
+    set left($net) [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
+    rect metal3 $left($net) [expr {$ty - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$ty + 0.2}]
+}
+
+# SUPPLY RAILS
+foreach {name net} {B VSS N2 VSS N1 VSS P VDD M VDD} {
+    lassign $rail($name) ry right
+    rect metal1 [expr {$end_x($net) - 0.2}] [expr {$ry - 0.15}] $right [expr {$ry + 0.15}]
+    via1 $end_x($net) $ry x
+    lappend levels($net) $ry
+}
+
+# PORTS
+# Each riser runs a little below its lowest level, where a port label can sit. Other ports are
+# labelled on their join or at the left end of their track.
+foreach net $risers {
+    set low [expr {[tcl::mathfunc::min {*}$levels($net)] - 0.8}]
+    riser $end_x($net) $low [tcl::mathfunc::max {*}$levels($net)] 0.3
+}
+set number 1
+foreach net {VDD VSS PD PDB OA PG} {
+    if {$net in $risers} {
+        set x $end_x($net)
+        set y [expr {[tcl::mathfunc::min {*}$levels($net)] - 0.6}]
+        set layer metal2
+    } elseif {[info exists end_x($net)]} {
+        set x $end_x($net)
+        set y [lindex $levels($net) 0]
+        set layer metal2
+    } else {
+        set x [expr {$left($net) + 0.2}]
+        set y [lindex $levels($net) 0]
+        set layer metal3
+    }
+    box values [grid [expr {$x - 0.1}]] [grid [expr {$y - 0.1}]] [grid [expr {$x + 0.1}]] [grid [expr {$y + 0.1}]]
+    label $net center $layer
+    port make $number
+    incr number
+}
+
+select top cell
+file mkdir build/layout
+gds write build/layout/roval_core.gds
+quit -noprompt
