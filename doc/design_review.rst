@@ -1,7 +1,34 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reviewers who had only the requirements and the plan. Each finding below is a case that fails the plan as first written. A second reading of the plan later added case S1. No limit was eased for any of them.
+ROVAL was reviewed twice, once as a plan and once as a first cut built in transistors. Each finding is a case that fails the design as it then stood, with its fix and the run that covers it. No limit was eased for any of them.
+
+The figures come from these runs, all made on 2026-12-25.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 60 32
+
+   * - run
+     - command
+     - sources
+   * - A
+     - ``signoff run signoff/roval.toml -j 6``, the core extracted (capacitance only) and the other leaves on their schematics
+     - clean clone of da0273d
+   * - B
+     - ``signoff run signoff/roval_core.toml -j 2``, SIGNOFF PASS
+     - clean clone of da0273d
+   * - C
+     - ``make crossings``, which wrote ``doc/crossings.rst``
+     - clean clone of da0273d
+   * - D
+     - ``signoff sim signoff/roval.toml frame wake --schematic --samples 0`` at each corner, on scratch copies that differ only in the parking switches and the second stage's enable switch
+     - da0273d
+
+Review of the plan
+------------------
+
+The plan was reviewed before any circuit existed, by reviewers who had only the requirements and the plan. A second reading of the plan later added case S1.
 
 .. list-table::
    :header-rows: 1
@@ -21,17 +48,17 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
      - READY at 3.25 us with a 3.0 us slow-corner wake left 7% margin, so a 3.3 us wake would pass the 5 us row and fail every wake of a frame.
      - serious
      - The wake is budgeted against READY. The frame row tracks the error from READY to the next power-down, and wake and frame use one wake_cycles (40) at every corner.
-     - frame_ready at every corner, 1.08 mV at slow
+     - frame_ready at every corner, 1.09 mV at slow (run A)
    * - R2
      - At ss, 1.62 V, 0 C a pfet_01v8 needs 1.23 V of VSG at 1 uA, so PG must reach about 0.3 V, which a five-transistor op-amp output cannot.
      - serious
      - The core op-amp drives PG from an nfet common-source stage, its loads are pfet_01v8_lvt, and every stack keeps 0.1 V of VDS.
-     - dc bench prints each stack's VDS, row stack_vds (least 203 mV at slow, 150 mV at fast)
+     - dc bench prints each stack's VDS, row stack_vds (least 203 mV at slow, 145 mV at fast, run A) and stack_vds_fast_1v62 (144 mV)
    * - R3
      - At the slow corner a pfet_01v8 load puts the follower's diode node near its tail, and the boosted pair leaves saturation.
      - serious
      - The follower's load is pfet_01v8_lvt, and the boosted tail is checked at the slow corner.
-     - wake bench prints the tail's VDS during boost, row boost_tail_vds (120 mV at slow)
+     - wake bench prints the tail's VDS during boost, row boost_tail_vds (122 mV at slow, run A) and boost_tail_vds_slow_1v98 (118 mV)
    * - R4
      - 360 squares of ``res_high_po`` make 118 to 127 kOhm, so the current is 0.85 to 0.91 uA and the drift tilts by 3 to 6 mV.
      - moderate
@@ -41,7 +68,7 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
      - The 8x branch's drain follows VA while the copy's drain sits at VREF, and a short channel tilts the copy ratio over temperature.
      - moderate
      - Mirror and copy devices are 4 um long.
-     - vref_drift (3.25 mV worst). The model's copy-ratio bench is not built yet.
+     - vref_drift (3.21 mV worst, at fast, run A). The model's copy-ratio bench is not built yet.
    * - R6
      - BOOST falling on the READY edge put the follower's tail step into the first conversion.
      - moderate
@@ -57,3 +84,58 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
      - serious
      - Startup, wake and frame carry a second copy of the macro whose initial solve lands on the conducting point from nodesets, without the start-up. Each bench's settled value must lie within 20 mV of it at every corner.
      - rows startup_state, wake_state and frame_state. With the kick and the n2 park removed in a scratch copy, startup_state read 744 mV at slow and the wake and frame runs gave no settled value.
+
+Review of the first cut
+-----------------------
+
+The built first cut was read against the specification, the locked rows and the plans for the drawn core, the model and the sequencer's sign-off. Repairs 1 to 3 are the review's changes to the circuit. P1 to P5 changed the plans before the work was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - Repair 1
+     - In power-down the core op-amp's tail, VA and VB (and with them the resistor string) and the follower's tail sat between devices that are off, so those nodes were not parked.
+     - serious
+     - VA and VB each have a long switch (0.42/1) to VSS, which takes the pair's gates low with the resistor string, so the pair is off while the tails are parked. The core and follower tails have their switches back. The second stage's enable switch went from 1/0.15 to 0.42/0.15 to keep the wake from growing.
+     - idd_pd, 1.55 nA at fast (run A). Against the same tree without the repair (run D), the wake is 0.013 to 0.021 us shorter at every corner and frame_ready is 0.0019 to 0.0029 mV larger. That increase is a deviation from the repair as asked, recorded in the design notes.
+   * - Repair 2
+     - The follower with its boost tail on is a second state of the same loop, and its stability was not shown.
+     - serious
+     - follower_loop takes a boost parameter that holds BST high. A row of the project's own asks for 55 degrees with BOOST high, 1 to 20 pF, at every corner.
+     - follower_pm_boost, least 70.5, 70.1 and 71.7 degrees at typ, slow and fast (run A)
+   * - Repair 3
+     - The leaves mixed ``;`` and ``$`` as comment markers.
+     - moderate
+     - ``;`` is the only end-of-line comment marker in every SPICE file.
+     - not in CI. A search of the 20 committed SPICE files finds ``$`` only in ngspice's ``$&`` vector references.
+   * - P1
+     - Under mismatch the solved copy of the macro draws its own mismatch, so startup_state with samples would measure the spread between two copies rather than a hung start-up. frame_ready is locked without samples.
+     - serious
+     - Three rows of the project's own with 30 fixed-seed samples at typ. startup_state and frame_ready are unchanged.
+     - startup_ramp_mc and startup_release_mc (730.5 to 740.3 mV), ready_err_mc (0.64 to 0.97 mV), run A
+   * - P2
+     - Extraction adds capacitance on PG and n2, so a once-met row such as core_pm could miss and be listed pending while CI stays green.
+     - serious
+     - Only vref, vref_drift and core_drift, first judged on the extracted core, may stand pending after three recorded attempts. Every other row must stay met.
+     - CI. Every row that was met is met with the core extracted (run A), and core_drift is met at every corner (run B). None of the three stands pending.
+   * - P3
+     - The model's plan left out the copy ratio against temperature, so a planted fault on the copy's length would move only the transistors.
+     - serious
+     - The model gets a copy-ratio bench, and the fault that moves the model is planted in one of its inputs.
+     - not covered yet: the model and that fault are on the pending list
+   * - P4
+     - A process crossing kept as a row needs a new corner in a CI configuration, where every locked row would also be judged.
+     - serious
+     - Supply crossings are rows of the project's own on the locked corners. A process crossing that misses is mended, or recorded in the crossings table and listed as pending.
+     - crossings table, 117 of 117 results met (run C). Rows wake_slow_1v98, boost_tail_vds_slow_1v98, core_pm_slow_1v98 and stack_vds_fast_1v62 (run A). No process crossing missed.
+   * - P5
+     - Removing the PG and OA wire-load estimates from the drawn core would leave the wires from the core to the other blocks unloaded.
+     - moderate
+     - The core's estimates are gone, and each of roval_out, roval_start and roval_follower carries 15 fF on PG, a third of the former 45 fF on PG and OA.
+     - LVS of the core (run B) and every bench of run A

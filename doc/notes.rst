@@ -1,14 +1,14 @@
 Design notes
 ============
 
-Each note is a failure met while the first cut was built, with its cause and the fix.
+Each note is a failure met while the macro was built or its core drawn, with its cause and the fix.
 
 Power-down current through the core's input pair
 -------------------------------------------------
 
 The first core drew 194 nA in power-down at ss, 0 C. Junction leakage from the mirror's drains lifted VA to 0.45 V, because the pnp passes almost nothing at that level when cold. That turned on the lvt pair between the n1 park (VDD) and a park switch on the tail (VSS). We first dropped the tail's park switch and left the tail between two devices that are off.
 
-Every node is now parked. VA and VB each have a long switch to VSS, which also parks the resistor string, so the pair's gates are low and the pair is off before its tail switch can open a path. The tail switches of the core and the follower are back, and the macro draws about 1.5 nA at the fast corner.
+Every node is now parked. VA and VB each have a long switch to VSS, which also parks the resistor string, so the pair's gates are low and the pair stays off while its tail is parked. The tail switches of the core and the follower are back, and the macro draws 1.55 nA at the fast corner (run A of the design review).
 
 Core loop gain broken through a local loop
 ------------------------------------------
@@ -58,4 +58,35 @@ The Icarus shim can lose an input that already has its value at t = 0. Every sou
 Slower wake with the pair's gates parked
 ----------------------------------------
 
-Parking VA and VB at VSS slowed the wake at the slow corner from 0.844 to 0.857 us. After a release VB lags VA, because the 1x branch charges the pair's gate and the resistor string alone. Until it catches up, n2 stays high, the second stage holds PG low, and the copy drives VREF past its final value. The second stage's enable switch is now a minimum device (0.42/0.15 in place of 1/0.15), which limits that stage's current at release. The wake is now shorter than before at every corner. The cost is a slightly weaker second stage in the settled loop, which raises the error after READY by at most 0.004 mV.
+Parking VA and VB at VSS slowed the wake at the slow corner by 11 ns. After a release VB lags VA, because the 1x branch charges the pair's gate and the resistor string alone. Until it catches up, n2 stays high, the second stage holds PG low, and the copy drives VREF past its final value. The second stage's enable switch is now a minimum device (0.42/0.15 in place of 1/0.15), which limits that stage's current at release.
+
+The switch also degenerates the second stage a little in the settled loop, so the error after READY grows by 2 to 3 uV. We swept its width on the schematic against the same tree without the parking switches (run D of the design review, ``signoff sim signoff/roval.toml frame wake --schematic --samples 0``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - second stage's enable switch
+     - wake, typ / slow / fast (us)
+     - frame_ready, typ / slow / fast (mV)
+   * - 1/0.15, VA, VB and tails not parked
+     - 0.813 / 0.831 / 0.798
+     - 0.6927 / 1.0814 / 1.2927
+   * - 1/0.15, parked
+     - 0.800 / 0.841 / 0.791
+     - 0.6928 / 1.0814 / 1.2927
+   * - 0.8/0.15, parked
+     - 0.799 / 0.838 / 0.790
+     - 0.6932 / 1.0816 / 1.2929
+   * - 0.6/0.15, parked
+     - 0.797 / 0.830 / 0.788
+     - 0.6942 / 1.0823 / 1.2936
+   * - 0.42/0.15, parked (built)
+     - 0.794 / 0.809 / 0.785
+     - 0.6955 / 1.0833 / 1.2946
+
+No width keeps both figures at or below those without parking at the slow corner. We kept 0.42/0.15, which gives the shortest wake, and the error after READY stays 5.7 mV inside its 7 mV limit. This falls short of the repair's aim that neither figure gets worse, and the design review lists it.
+
+Wake and READY error with the core extracted
+--------------------------------------------
+
+The extracted core carries about 300 fF of wiring capacitance, 40 to 52 fF each on VA, VB, n2 and PG and 75 fF between the rails. With it the wake is 0.85, 0.88 and 0.84 us and frame_ready is 0.70, 1.09 and 1.30 mV at typ, slow and fast (run A), each a little above the schematic. line_reg, a stretch row that was already unmet, rises from 4.03 mV on the schematic (``signoff sim signoff/roval.toml line --schematic --corner fast``) to 4.56 mV at the fast corner. The extraction adds only capacitance, so the rise comes from the core's nodes following the 18 mV/us supply ramp less closely, and we have not split it further.

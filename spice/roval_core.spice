@@ -42,6 +42,7 @@ xntail2 tail nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 
 
 * INPUT PAIR AND LOAD
 * VB drives the output side, so VB rising lowers n2 and the second stage lifts PG.
+* Each side is drawn as two parallel halves of w=4, placed ABBA.
 xnin1 n1 va tail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.7 mV sigma
 xnin2 n2 vb tail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpld1 n1 n1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; strong inversion, low gm
@@ -61,7 +62,7 @@ xsn1 n1 PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 * n2 waits at VDD, so at release the second stage pulls PG down at once and the op-amp slews back with a full tail.
 xsn2 n2 PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsnb nb PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* The pair's gates go to VSS with the resistor string, so the pair is off before its tail is parked.
+* The pair's gates go to VSS with the resistor string, so the pair is off while its tail is parked.
 xsva va PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long, equal leakage on both inputs
 xsvb vb PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long, equal leakage on both inputs
 xstail tail PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
