@@ -2,7 +2,9 @@ SIGNOFF ?= signoff
 IVERILOG ?= iverilog
 CONFIG := signoff/roval.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := $(shell awk -F'"' '/^\[\[bench\]\]/ {bench = 1; next} bench && /^name/ {print $$2; bench = 0}' $(CONFIG))
+# names of the [[TABLE]] entries of a configuration: $(call names,TABLE,FILE)
+names = $(shell awk -F'"' '/^\[\[$(1)\]\]/ {found = 1; next} found && /^name/ {print $$2; found = 0}' $(2))
+BENCHES := $(call names,bench,$(CONFIG))
 CORNERS := typ slow fast
 BENCH ?= frame
 CORNER ?= typ
@@ -13,8 +15,8 @@ MAGIC ?= magic
 PYTHON_EXE ?= python3
 
 CROSSINGS := crossings/roval_crossings.toml
-CROSSING_BENCHES := $(shell awk -F'"' '/^\[\[bench\]\]/ {bench = 1; next} bench && /^name/ {print $$2; bench = 0}' $(CROSSINGS))
-CROSSING_CORNERS := $(shell awk -F'"' '/^\[\[corner\]\]/ {corner = 1; next} corner && /^name/ {print $$2; corner = 0}' $(CROSSINGS))
+CROSSING_BENCHES := $(call names,bench,$(CROSSINGS))
+CROSSING_CORNERS := $(call names,corner,$(CROSSINGS))
 CROSSING_JOBS ?= 3
 
 .PHONY: all frame bench test crossings rtl layout picture check-pdk check-bench clean
