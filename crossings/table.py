@@ -13,7 +13,7 @@ SCHEMATIC = re.compile(r"^Not a sign-off\. (?:Schematic of (?P<cells>[^;]+)|[^;]
 
 
 def load_rows(config):
-    """Corners and rows of the crossings configuration, checked against signoff/roval.toml and its lock."""
+    """The crossings configuration, its rows checked against signoff/roval.toml and its lock."""
     crossings = tomllib.loads(config.read_text())
     project = tomllib.loads(pathlib.Path("signoff/roval.toml").read_text())
     locked = tomllib.loads(pathlib.Path(project["include"]).read_text())
@@ -38,7 +38,7 @@ def load_rows(config):
             if row.get(key) != original.get(key):
                 sys.exit(f"crossings: row {row['name']} differs from its signoff/ copy in {key}")
         row["signoff_corners"] = original.get("corners")
-    return crossings["corner"], crossings["spec"]
+    return crossings
 
 
 def read_run(folder, bench, corner):
@@ -106,12 +106,12 @@ def main():
     parser.add_argument("--check", action="store_true", help="compare the configuration with signoff/ and stop")
     args = parser.parse_args()
 
-    corners, rows = load_rows(args.config)
+    config = load_rows(args.config)
     if args.check:
         return 0
     if args.output is None:
         parser.error("the runs folder and the output file are needed")
-    config = tomllib.loads(args.config.read_text())
+    corners, rows = config["corner"], config["spec"]
     library = config["library"]["cells"]
     extraction = {cell["name"]: cell.get("parasitics") for cell in config.get("cell", [])}
     benches = sorted({row["figure"].split(".")[0] for row in rows})
