@@ -220,25 +220,30 @@ foreach inst [array names centre] {
     move n [grid [expr {$y - $hy - $oy}]]
     select clear
 }
+proc gate_pad_y {inst sign} {
+    global centre size kind
+    set gap [expr {$kind($inst) eq "p" ? 0.32 : 0.275}]
+    set w [expr {double([dict get $size($inst) w])}]
+    return [expr {[lindex $centre($inst) 1] + $sign * ($w / 2 + $gap)}]
+}
+
 # Rings of equal height share a side, so the top rails are drawn through to the shared side.
 # Gate pads of short devices are widened to the metal1 minimum area.
 foreach inst [array names centre] {
     lassign $centre($inst) x y
     lassign $half($inst) hx hy
     rect metal1 [expr {$x - $hx}] [expr {$y + $hy - 0.115}] [expr {$x + $hx}] [expr {$y + $hy + 0.115}]
-    set w [expr {double([dict get $size($inst) w])}]
     if {[dict get $size($inst) l] < 1} {
-        set gap [expr {$kind($inst) eq "p" ? 0.32 : 0.275}]
         foreach sign {-1 1} {
-            set py [expr {$y + $sign * ($w / 2 + $gap)}]
+            set py [gate_pad_y $inst $sign]
             rect metal1 [expr {$x - 0.19}] [expr {$py - 0.13}] [expr {$x + 0.19}] [expr {$py + 0.13}]
         }
     }
 }
 
-lassign $centre(xmbias) first gate_y
+lassign $centre(xmbias) first
 lassign $centre(xma8) last
-set gate_y [expr {$gate_y + [dict get $mirror w] / 2.0 + 0.32}]
+set gate_y [gate_pad_y xmbias 1]
 rect metal1 [expr {$first - 1.98}] [expr {$gate_y - 0.115}] [expr {$last + 1.98}] [expr {$gate_y + 0.115}]
 
 proc track_y {channel side net} {
@@ -250,19 +255,16 @@ proc track_y {channel side net} {
 # PINS
 # A gate shorter than 1 um takes its via beside the source, clear of the drain's stub.
 proc pin {inst terminal net where row_index} {
-    global centre half size kind track_x
+    global centre half size track_x
     lassign $centre($inst) x y
     lassign $half($inst) hx hy
-    set w [expr {double([dict get $size($inst) w])}]
     set l [expr {double([dict get $size($inst) l])}]
     set offset [expr {$l / 2 + 0.145}]
     switch $terminal {
         s { set px [expr {$x - $offset}]; set py $y; set long y }
         d { set px [expr {$x + $offset}]; set py $y; set long y }
         g {
-            set gap [expr {$kind($inst) eq "p" ? 0.32 : 0.275}]
-            set sign [expr {$where eq "d" ? -1 : 1}]
-            set py [expr {$y + $sign * ($w / 2 + $gap)}]
+            set py [gate_pad_y $inst [expr {$where eq "d" ? -1 : 1}]]
             set px $x
             if {$l < 1} {
                 set px [expr {$x - $l / 2 - 0.545}]
