@@ -20,7 +20,7 @@ The figures come from these runs, all made on 2026-12-25.
      - clean clone of da0273d
    * - C
      - ``make crossings``, which wrote ``doc/crossings.rst``
-     - clean clone of da0273d
+     - clean clone of 514d912, with the same figures as a run on da0273d
    * - D
      - ``signoff sim signoff/roval.toml frame wake --schematic --samples 0`` at each corner, on scratch copies that differ only in the parking switches and the second stage's enable switch
      - da0273d

@@ -80,7 +80,7 @@ VREF and its drift over 0 to 85 C, on the schematic and with the core extracted,
 
 ## Crossings
 
-`make crossings` runs each block's shortest bench once at the crossings of process, supply and temperature that the specification's ranges allow beyond the three locked corners, and writes the table to `doc/crossings.rst`. Its corners live in `crossings/roval_crossings.toml`, outside `signoff/`, so CI does not run it. The committed table came from a clean clone of da0273d on 2026-12-25, and all 117 of its results are met. The supply crossings that came closest to a limit are kept as rows of the project's own on the locked corners.
+`make crossings` runs each block's shortest bench once at the crossings of process, supply and temperature that the specification's ranges allow beyond the three locked corners, and writes the table to `doc/crossings.rst`. Its corners live in `crossings/roval_crossings.toml`, outside `signoff/`, so CI does not run it. The committed table came from a clean clone of 514d912 on 2026-12-25 (a run on da0273d gave the same figures), and all 117 of its results are met. The supply crossings that came closest to a limit are kept as rows of the project's own on the locked corners.
 
 ## Faults
 
