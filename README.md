@@ -103,7 +103,7 @@ make crossings  # outside CI: every block's shortest bench at the crossings, int
 
 `make bench BENCH=wake CORNER=slow` runs any bench of `signoff/roval.toml` at one corner. The benches are dc, drift, offset, wake, follower_loop, core_loop, supply, line, frame, startup and resistor. `signoff/roval_core.toml` is the drawn core's own configuration, with the one bench core_drift. `PDK_ROOT` must hold sky130A, and `make picture` needs `PYTHON_EXE` to name a Python with the klayout module.
 
-A whole `make test` took 3 min 4 s of wall time on 8 cores, in a clean clone of commit 604d96a run through `.ci/run`, and gave every figure of the results table again.
+A whole `make test` took 3 min 8 s of wall time on 8 cores, in a clean clone of commit 87acd26 run through `.ci/run`, and gave every figure of the results table again.
 
 ## Sign-off
 
