@@ -19,21 +19,28 @@ CROSSING_BENCHES := $(call names,bench,$(CROSSINGS))
 CROSSING_CORNERS := $(call names,corner,$(CROSSINGS))
 CROSSING_JOBS ?= 3
 
-.PHONY: all frame bench test crossings rtl layout picture check-pdk check-bench clean
+.PHONY: all frame model bench test unit crossings rtl layout picture check-pdk check-bench clean
 
 all: frame
 
 frame: BENCH = frame
 frame: bench
 
+# the model's block benches, curve and frames at one corner
+model: BENCH = model
+model: bench
+
 # one bench at one corner, for design work
 bench: check-pdk check-bench rtl
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# what CI runs: build from source, every configuration whole, then the open items
-test: check-pdk rtl layout
+# what CI runs: the model's own tests, build from source, every configuration whole, then the open items
+test: check-pdk unit rtl layout
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
+
+unit:
+	python3 -m unittest discover -s tests -p 'test_*.py'
 
 # crossings of the locked corners, outside CI, into doc/crossings.rst
 crossings: check-pdk rtl layout

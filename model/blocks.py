@@ -1,0 +1,202 @@
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "model" / "benches"
+
+TEMPS = np.arange(0.0, 86.0, 5.0)  # every block sweep, 0 to 85 C
+COPIES = 40  # mismatch draws of each matched device
+
+# MATCHED DEVICES
+# name, model, kind, W, L (um), current (A), as drawn in the leaves
+MATCHED = [
+    ("pnp", "sky130_fd_pr__pnp_05v5_W3p40L3p40", "pnp", 0, 0, 1e-6),
+    ("core_pair", "sky130_fd_pr__nfet_01v8_lvt", "n", 8, 8, 1e-6),
+    ("core_load", "sky130_fd_pr__pfet_01v8_lvt", "p", 4, 8, 1e-6),
+    ("mirror_unit", "sky130_fd_pr__pfet_01v8", "p", 4, 4, 1e-6),
+    ("diode", "sky130_fd_pr__nfet_01v8", "n", 2, 9, 1e-6),
+    ("follower_pair", "sky130_fd_pr__nfet_01v8_lvt", "n", 24, 4, 3.75e-6),
+    ("follower_load", "sky130_fd_pr__pfet_01v8_lvt", "p", 6, 4, 3.75e-6),
+]
+
+
+# The sign-off runs use these settings, so the model's curve sees the same device cards.
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# DECKS
+
+def compose(template, names):
+    """Fill a deck template's $NAME fields. An unfilled field is an error."""
+    text = template
+    for key, value in names.items():
+        text = text.replace("$" + key, str(value))
+    left = re.findall(r"\$[A-Z][A-Z_]+", text)
+    if left:
+        raise BenchError("deck field left unfilled: " + ", ".join(sorted(set(left))))
+    return text
+
+
+def matched_netlist(copies):
+    """Diode-connected copies of every matched device, each fed its own current."""
+    lines = ["vdd vdd 0 {vdd}"]
+    probes = []
+    for name, model, kind, width, length, current in MATCHED:
+        area = f"ad={width * 0.29:.4g} as={width * 0.29:.4g} pd={2 * (width + 0.29):.4g} ps={2 * (width + 0.29):.4g}"
+        for index in range(1, copies + 1):
+            node = f"{name}{index}"
+            if kind == "pnp":
+                lines.append(f"x{node} 0 0 {node} {model}")
+                lines.append(f"i{node} 0 {node} dc {{scale*{current}}}")
+                probes.append(f"let {node} = v({node})")
+            elif kind == "n":
+                lines.append(f"x{node} {node} {node} 0 0 {model} w={width} l={length} {area}")
+                lines.append(f"i{node} 0 {node} dc {{scale*{current}}}")
+                probes.append(f"let {node} = v({node})")
+            else:
+                lines.append(f"x{node} {node} {node} vdd vdd {model} w={width} l={length} {area}")
+                lines.append(f"i{node} {node} 0 dc {{scale*{current}}}")
+                probes.append(f"let {node} = v(vdd) - v({node})")
+    return "\n".join(lines), probes
+
+
+def mismatch_header(header):
+    """The corner's header with the kit's mismatch switched on."""
+    text = Path(header).read_text()
+    if ".param MC_MM_SWITCH=0" not in text:
+        raise BenchError(f"{header} has no mismatch switch to turn on")
+    return text.replace(".param MC_MM_SWITCH=0", ".param MC_MM_SWITCH=1")
+
+
+# RUNS
+
+def run_deck(name, text, folder):
+    """Run one deck in batch mode in the run folder and return its log."""
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    log = folder / f"{name}.log"
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=1200)
+    log.write_text(result.stdout + result.stderr)
+    failed = result.returncode != 0 or re.search(r"^\s*(Error|error):|simulation\(s\) aborted|doAnalyses: ", result.stdout + result.stderr, re.M)
+    if failed:
+        raise BenchError(f"ngspice failed on {deck}; see {log}")
+    return result.stdout
+
+
+def printed(log, name):
+    """The value of 'name = number' in an ngspice log; the last one wins, a missing one is an error."""
+    values = re.findall(rf"^{re.escape(name)}\s*=\s*([-+0-9.eE]+)\s*$", log, re.M)
+    if not values:
+        raise BenchError(f"no value of {name} was printed")
+    return float(values[-1])
+
+
+def table(path, columns):
+    """Rows of a wrdata file: x, then y of each vector. Every row must have all its numbers."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path} was not written")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise BenchError(f"{path}:{number}: not a number: {line.strip()}") from None
+        if len(values) != 2 * columns:
+            raise BenchError(f"{path}:{number}: {len(values)} fields, expected {2 * columns}")
+        rows.append(values)
+    if not rows:
+        raise BenchError(f"{path} is empty")
+    data = np.array(rows)
+    return np.column_stack([data[:, 0]] + [data[:, 2 * k + 1] for k in range(columns)])
+
+
+def sweep(path, temps=TEMPS):
+    """A two-level DC sweep (x inner, temperature outer) as x and a value table of temp by x."""
+    data = table(path, 1)
+    if len(data) % len(temps):
+        raise BenchError(f"{path}: {len(data)} rows do not split into {len(temps)} temperatures")
+    points = len(data) // len(temps)
+    x = data[:points, 0]
+    for start in range(0, len(data), points):
+        if not np.allclose(data[start:start + points, 0], x):
+            raise BenchError(f"{path}: the inner sweep differs between temperatures")
+    return x, data[:, 1].reshape(len(temps), points)
+
+
+# BLOCK BENCHES
+
+def simulate(header, netlist, folder):
+    """Run every block bench at one corner and return what the model reads from them."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    names = {"SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": netlist, "ROOT": ROOT}
+
+    def deck(name, **extra):
+        return compose((BENCHES / f"{name}.sp").read_text(), {**names, **extra})
+
+    blocks = {"temps": TEMPS}
+
+    run_deck("pnp", deck("pnp"), folder)
+    blocks["pnp_ln_current"], blocks["pnp_veb"] = sweep(folder / "pnp.dat")
+
+    run_deck("resistor", deck("resistor"), folder)
+    resistor = table(folder / "resistor.dat", 1)
+    if not np.allclose(resistor[:, 0], TEMPS):
+        raise BenchError("resistor.dat: temperatures differ from the sweep")
+    blocks["resistor_ohm"] = resistor[:, 1]
+
+    run_deck("diode", deck("diode"), folder)
+    blocks["diode_ln_current"], blocks["diode_vgs"] = sweep(folder / "diode.dat")
+
+    run_deck("copy", deck("copy"), folder)
+    blocks["drain_v"], blocks["copy_a"] = sweep(folder / "copy.dat")
+    unit_drain_v, blocks["unit_a"] = sweep(folder / "unit.dat")
+    if not np.allclose(unit_drain_v, blocks["drain_v"]):
+        raise BenchError("copy.dat and unit.dat sweep different drain voltages")
+
+    (folder / "header_mismatch.spice").write_text(mismatch_header(header))
+    copies, probes = matched_netlist(COPIES)
+    prints = "\n".join(probes) + "\nprint " + " ".join(line.split()[1] for line in probes)
+    spreads = {}
+    for label, head, scale in (("mismatch", folder / "header_mismatch.spice", 1.0),
+                               ("nominal", header, 1.0), ("nominal_up", header, 1.05)):
+        text = deck("mismatch", MISMATCH_HEADER=head, COPIES=copies + f"\n.param scale={scale}", PRINTS=prints)
+        log = run_deck(label, text, folder)
+        spreads[label] = {name: np.array([printed(log, f"{name}{index}") for index in range(1, COPIES + 1)])
+                          for name, *_ in MATCHED}
+    blocks["matched"] = {}
+    for name, *_ in MATCHED:
+        slope = (spreads["nominal_up"][name][0] - spreads["nominal"][name][0]) / np.log(1.05)
+        blocks["matched"][name] = {"sigma_v": float(np.std(spreads["mismatch"][name], ddof=1)),
+                                   "volts_per_ln_current": float(slope)}
+
+    log = run_deck("macro", deck("macro"), folder)
+    macro = table(folder / "macro.dat", 3)
+    if not np.allclose(macro[:, 0], TEMPS):
+        raise BenchError("macro.dat: temperatures differ from the sweep")
+    blocks["macro_vref"], blocks["macro_va"], blocks["macro_vbuf"] = macro[:, 1], macro[:, 2], macro[:, 3]
+    blocks["vbuf_noise_uv"] = printed(log, "vbuf_noise_uv")
+
+    for mode, level in (("normal", "0"), ("boost", "{vdd}")):
+        log = run_deck(f"follower_{mode}", deck("follower", BOOST=level), folder)
+        blocks[f"follower_offset_{mode}_v"] = printed(log, "offset_mv") / 1000
+        blocks[f"supply_{mode}_a"] = printed(log, "supply_ua") * 1e-6
+        blocks[f"follower_f3db_{mode}_hz"] = printed(log, "f3db")
+        blocks[f"follower_slew_{mode}_v_per_s"] = printed(log, "slew_v_per_us") * 1e6
+
+    run_deck("release", deck("release"), folder)
+    release = table(folder / "release.dat", 3)
+    blocks["release_t"], blocks["release_vref"], blocks["release_vbuf"], blocks["release_supply"] = release.T
+    return blocks
