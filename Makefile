@@ -19,7 +19,7 @@ CROSSING_BENCHES := $(call names,bench,$(CROSSINGS))
 CROSSING_CORNERS := $(call names,corner,$(CROSSINGS))
 CROSSING_JOBS ?= 3
 
-.PHONY: all frame model bench test unit crossings rtl layout picture check-pdk check-bench clean
+.PHONY: all frame model seq bench test unit crossings rtl layout picture check-pdk check-bench clean
 
 all: frame
 
@@ -29,6 +29,10 @@ frame: bench
 # the model's block benches, curve and frames at one corner
 model: BENCH = model
 model: bench
+
+# the sequencer's testbench and reset test, logs in build/seq
+seq:
+	bash benches/seq.sh
 
 # one bench at one corner, for design work
 bench: check-pdk check-bench rtl
