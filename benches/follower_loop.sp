@@ -54,6 +54,7 @@ if v(vref) > 0.5
   if abs(phase_lf) < 90
     meas ac pm_deg find margin when loop_mag=1 fall=1
   end
+  wrdata loop.dat loop_db loop_deg
 else
   echo "follower loop: macro did not start"
 end

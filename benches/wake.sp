@@ -37,5 +37,8 @@ let boosted_from = t_release + 0.5e-6
 meas tran tail_min min v(xdut.xfollower.ntail) from=$&boosted_from to=$&t_boost
 let boost_tail_vds_mv = 1000*tail_min
 print settle_us ready_us boost_us state_err_mv boost_tail_vds_mv
+
+* waveforms for the datasheet
+wrdata wake.dat v(pd) v(boost) v(ready) v(vbuf)
 .endc
 .end
