@@ -13,13 +13,16 @@ VVP := build/rtl/roval_seq.vvp
 LAYOUT := build/layout/roval_core.gds
 MAGIC ?= magic
 PYTHON_EXE ?= python3
+PLOT_VENV := build/venv-plots
+PLOT_PYTHON := $(PLOT_VENV)/bin/python
+RUN ?= build/signoff/roval
 
 CROSSINGS := crossings/roval_crossings.toml
 CROSSING_BENCHES := $(call names,bench,$(CROSSINGS))
 CROSSING_CORNERS := $(call names,corner,$(CROSSINGS))
 CROSSING_JOBS ?= 3
 
-.PHONY: all frame model seq bench test unit crossings rtl layout picture check-pdk check-bench clean
+.PHONY: all frame model seq bench test unit crossings rtl layout picture plots check-pdk check-bench clean
 
 all: frame
 
@@ -75,6 +78,16 @@ layout: check-pdk
 
 picture: layout
 	$(PYTHON_EXE) layout/picture.py $(LAYOUT) doc/roval_core.png
+
+# datasheet plots from a sign-off run folder, into doc/
+plots: $(PLOT_VENV)/installed
+	$(PLOT_PYTHON) doc/plots.py $(RUN) doc
+
+# The stamp is touched after pip, so an install that failed halfway is tried again.
+$(PLOT_VENV)/installed:
+	python3 -m venv $(PLOT_VENV)
+	$(PLOT_VENV)/bin/pip install --quiet numpy==2.4.6 matplotlib==3.11.2
+	touch $@
 
 $(VVP): rtl/roval_seq.sv
 	@mkdir -p $(dir $@)

@@ -1,0 +1,330 @@
+import argparse
+import csv
+import json
+import math
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+CORNERS = ("typ", "slow", "fast")
+COLOURS = {"typ": "tab:blue", "slow": "tab:red", "fast": "tab:green"}
+LOADS_PF = (1, 10, 20)
+SAMPLES = 30  # mismatch samples of the offset bench
+VDD = 1.8  # supply of the wake bench at typ
+BAND_MV = 7.0  # VBUF error limit at READY
+SIZE = (6.4, 4.0)  # inches at 100 dpi
+DPI = 100
+
+
+class DataError(RuntimeError):
+    pass
+
+
+# READERS
+
+def read_text(path):
+    try:
+        return Path(path).read_text(errors="replace")
+    except FileNotFoundError:
+        raise DataError(f"{path}: missing") from None
+    except IsADirectoryError:
+        raise DataError(f"{path}: a folder, not a file") from None
+
+
+def number(text, where):
+    """A finite float, or an error that names the file and line."""
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        raise DataError(f"{where}: not a number: {text!r}") from None
+    if not math.isfinite(value):
+        raise DataError(f"{where}: not a finite number: {text!r}")
+    return value
+
+
+def read_wrdata(path, count):
+    """Scale and vectors of an ngspice wrdata file of count real vectors, each column pair sharing one scale."""
+    rows = []
+    for line_number, line in enumerate(read_text(path).splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        where = f"{path}:{line_number}"
+        if len(fields) != 2 * count:
+            raise DataError(f"{where}: {len(fields)} columns, expected {2 * count}")
+        values = [number(field, where) for field in fields]
+        if any(values[2 * index] != values[0] for index in range(count)):
+            raise DataError(f"{where}: the vectors do not share one scale")
+        rows.append(values)
+    if len(rows) < 2:
+        raise DataError(f"{path}: {len(rows)} rows, too few to draw")
+
+    # A rerun appended to the same file, or a stepped sweep, shows up as a scale that falls back.
+    scale = [row[0] for row in rows]
+    for index in range(1, len(scale)):
+        if scale[index] <= scale[index - 1]:
+            raise DataError(f"{path}: the scale falls back after row {index}, so the file holds more than one sweep")
+    return scale, [[row[2 * index + 1] for row in rows] for index in range(count)]
+
+
+def read_curve(path):
+    """Columns of the model bench's curve.csv, by name."""
+    names = ("temp_c", "transistors_mv", "model_mv")
+    reader = csv.DictReader(read_text(path).splitlines())
+    missing = [name for name in names if name not in (reader.fieldnames or [])]
+    if missing:
+        raise DataError(f"{path}: no column {', '.join(missing)}")
+    columns = {name: [] for name in names}
+    for line_number, row in enumerate(reader, 2):
+        for name in names:
+            columns[name].append(number(row[name], f"{path}:{line_number}"))
+    if len(columns["temp_c"]) < 2:
+        raise DataError(f"{path}: {len(columns['temp_c'])} rows, too few to draw")
+    return columns
+
+
+def read_printed(path, name):
+    """The last 'name = value' that ngspice printed in a log."""
+    pattern = re.compile(rf"\s*{re.escape(name)}\s*=(.*)")
+    found = None
+    for line_number, line in enumerate(read_text(path).splitlines(), 1):
+        if match := pattern.fullmatch(line):
+            found = number(match[1].strip(), f"{path}:{line_number}")
+    if found is None:
+        raise DataError(f"{path}: no line {name} = VALUE")
+    return found
+
+
+def read_parameters(path, keys):
+    """The model's scalar parameters from model.json, checked for the keys that are used."""
+    try:
+        data = json.loads(read_text(path))
+    except json.JSONDecodeError as error:
+        raise DataError(f"{path}: not JSON ({error})") from None
+    if not isinstance(data, dict):
+        raise DataError(f"{path}: not a table of parameters")
+    for key in keys:
+        value = data.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise DataError(f"{path}: {key} is {'missing' if value is None else repr(value)}")
+    return data
+
+
+def read_samples(folder, count):
+    """VBUF in mV of every mismatch sample at typ."""
+    values = [read_printed(folder / f"typ_sample_{index}" / "run.log", "vbuf_mv") for index in range(1, count + 1)]
+    if (folder / f"typ_sample_{count + 1}").exists():
+        raise DataError(f"{folder}: more than {count} samples, so the histogram would leave some out")
+    return values
+
+
+# MEASURES
+
+def first_rise(time, values, level):
+    """Time where values first rise through level, interpolated."""
+    for index in range(1, len(values)):
+        if values[index - 1] < level <= values[index]:
+            share = (level - values[index - 1]) / (values[index] - values[index - 1])
+            return time[index - 1] + share * (time[index] - time[index - 1])
+    return None
+
+
+def unity_crossing(frequency, gain_db, phase_deg):
+    """Frequency and phase where the loop gain first falls through 0 dB, interpolated in log frequency."""
+    for index in range(1, len(gain_db)):
+        if gain_db[index - 1] >= 0 > gain_db[index]:
+            share = gain_db[index - 1] / (gain_db[index - 1] - gain_db[index])
+            low, high = math.log10(frequency[index - 1]), math.log10(frequency[index])
+            phase = phase_deg[index - 1] + share * (phase_deg[index] - phase_deg[index - 1])
+            return 10 ** (low + share * (high - low)), phase
+    return None
+
+
+def mean_and_sigma(values):
+    mean = sum(values) / len(values)
+    return mean, math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+
+
+# RUN FOLDER
+
+def gather(run):
+    """Every series that the plots need, read and checked before any PNG is written."""
+    spec = Path(run) / "spec"
+    if not spec.is_dir():
+        raise DataError(f"{spec}: missing, so {run} is not a sign-off run folder")
+
+    curves = {corner: read_curve(spec / "model" / corner / "curve.csv") for corner in CORNERS}
+
+    wake_path = spec / "wake" / "typ" / "wake.dat"
+    time, (pd, boost, ready, vbuf) = read_wrdata(wake_path, 4)
+    ready_at = first_rise(time, ready, VDD / 2)
+    if ready_at is None:
+        raise DataError(f"{wake_path}: READY never rises")
+    wake = {"time": time, "pd": pd, "boost": boost, "ready": ready, "vbuf": vbuf, "ready_at": ready_at}
+
+    loops = {}
+    for load in LOADS_PF:
+        path = spec / "follower_loop" / f"typ_cload_{load}p" / "loop.dat"
+        frequency, (gain_db, phase_deg) = read_wrdata(path, 2)
+        crossing = unity_crossing(frequency, gain_db, phase_deg)
+        if crossing is None:
+            raise DataError(f"{path}: the loop gain never falls through 0 dB")
+        loops[load] = {"frequency": frequency, "gain_db": gain_db, "phase_deg": phase_deg, "crossing": crossing}
+
+    samples = read_samples(spec / "offset", SAMPLES)
+
+    return {"curves": curves, "wake": wake, "loops": loops, "samples": samples, "supply": supply_curves(spec / "model")}
+
+
+def supply_curves(folder):
+    """Mean supply current against row period at every corner, from the model's frame-current equation."""
+    sys.path.insert(0, str(ROOT / "model"))
+    import roval
+
+    defaults = roval.parse_arguments([])
+    keys = ("supply_boost_a", "supply_normal_a", "boost_decay_s", "start_charge_c", "supply_pd_a")
+    periods_us = [10 * 20 ** (index / 99) for index in range(100)]
+    curves = {"active_us": defaults.active_us, "wake_cycles": defaults.wake_cycles, "period_us": periods_us}
+    for corner in CORNERS:
+        data = read_parameters(folder / corner / "model.json", keys)
+        curves[corner] = [1e6 * roval.frame_current(data, defaults.wake_cycles, 1e-6 * defaults.active_us, 1e-6 * period)
+                          for period in periods_us]
+    return curves
+
+
+# PLOTS
+
+def plot_vref(pyplot, curves):
+    figure, axes = pyplot.subplots(figsize=SIZE, layout="constrained")
+    for corner in CORNERS:
+        curve = curves[corner]
+        axes.plot(curve["temp_c"], curve["transistors_mv"], color=COLOURS[corner], label=f"{corner}, transistors")
+        axes.plot(curve["temp_c"], curve["model_mv"], color=COLOURS[corner], linestyle="--", label=f"{corner}, model")
+    axes.set_xlabel("Temperature (°C)")
+    axes.set_ylabel("VREF (mV)")
+    axes.set_title("VREF against temperature")
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize="small", ncol=3, loc="best")
+    return figure
+
+
+def plot_wake(pyplot, wake):
+    figure, (logic, analog) = pyplot.subplots(2, 1, sharex=True, figsize=SIZE, layout="constrained",
+                                              gridspec_kw={"height_ratios": [1, 2]})
+    time_us = [1e6 * value for value in wake["time"]]
+    ready_us = 1e6 * wake["ready_at"]
+
+    # Logic traces are stacked one above the other, each scaled to the supply.
+    names = ("PD", "BOOST", "READY")
+    for offset, name in enumerate(reversed(names)):
+        logic.plot(time_us, [offset * 1.5 + value / VDD for value in wake[name.lower()]], color="black", linewidth=1)
+    logic.set_yticks([offset * 1.5 + 0.5 for offset in range(len(names))], list(reversed(names)))
+    logic.set_ylim(-0.3, 1.5 * len(names) - 0.2)
+    logic.tick_params(axis="y", length=0)
+    logic.set_title("Wake at typ, 10 pF")
+
+    vbuf_mv = [1e3 * value for value in wake["vbuf"]]
+    final = vbuf_mv[-1]
+    analog.plot(time_us, vbuf_mv, color="tab:blue", label="VBUF")
+    analog.axhspan(final - BAND_MV, final + BAND_MV, color="tab:green", alpha=0.25,
+                   label=f"final {final:.1f} mV ± {BAND_MV:g} mV")
+    for axes in (logic, analog):
+        axes.axvline(ready_us, color="tab:red", linestyle="--", linewidth=1)
+    analog.plot([], [], color="tab:red", linestyle="--", linewidth=1, label=f"READY rises, {ready_us:.2f} us")
+    analog.set_xlabel("Time (us)")
+    analog.set_ylabel("VBUF (mV)")
+    analog.grid(alpha=0.3)
+    analog.legend(fontsize="small", loc="lower right")
+    return figure
+
+
+def plot_loop(pyplot, loops):
+    figure, (magnitude, phase) = pyplot.subplots(2, 1, sharex=True, figsize=SIZE, layout="constrained")
+    colours = ("tab:blue", "tab:orange", "tab:green")
+    for colour, load in zip(colours, LOADS_PF):
+        loop = loops[load]
+        crossing_hz, crossing_deg = loop["crossing"]
+        label = f"{load} pF, {crossing_hz / 1e6:.2f} MHz, {180 + crossing_deg:.0f}° margin"
+        magnitude.semilogx(loop["frequency"], loop["gain_db"], color=colour, label=label)
+        phase.semilogx(loop["frequency"], loop["phase_deg"], color=colour)
+        magnitude.plot(crossing_hz, 0, "o", color=colour, markersize=5)
+        phase.plot(crossing_hz, crossing_deg, "o", color=colour, markersize=5)
+    magnitude.axhline(0, color="grey", linewidth=0.8)
+    magnitude.set_ylabel("Loop gain (dB)")
+    magnitude.set_title("Follower loop at typ, boost off")
+    magnitude.legend(fontsize="small", loc="lower left")
+    phase.set_ylabel("Phase (deg)")
+    phase.set_xlabel("Frequency (Hz)")
+    for axes in (magnitude, phase):
+        axes.grid(alpha=0.3, which="both")
+    return figure
+
+
+def plot_histogram(pyplot, samples):
+    mean, sigma = mean_and_sigma(samples)
+    figure, axes = pyplot.subplots(figsize=SIZE, layout="constrained")
+    axes.hist(samples, bins=10, color="tab:blue", edgecolor="white", label=f"{len(samples)} samples")
+    axes.axvline(mean, color="black", linestyle="--", label=f"mean {mean:.2f} mV, sigma {sigma:.2f} mV")
+    axes.set_xlabel("VBUF (mV)")
+    axes.set_ylabel("Samples")
+    axes.set_title("VBUF under mismatch at typ")
+    axes.legend(fontsize="small")
+    return figure
+
+
+def plot_supply(pyplot, supply):
+    from matplotlib.ticker import FormatStrFormatter, LogLocator, NullFormatter
+
+    figure, axes = pyplot.subplots(figsize=SIZE, layout="constrained")
+    for corner in CORNERS:
+        axes.loglog(supply["period_us"], supply[corner], color=COLOURS[corner], label=corner)
+    for axis in (axes.xaxis, axes.yaxis):
+        axis.set_major_locator(LogLocator(subs=(1.0, 2.0, 5.0)))
+        axis.set_major_formatter(FormatStrFormatter("%g"))
+        axis.set_minor_formatter(NullFormatter())
+    axes.set_xlabel("Row period (us)")
+    axes.set_ylabel("Mean supply current (uA)")
+    axes.set_title(f"Supply current, {supply['active_us']:g} us active, {supply['wake_cycles']} wake cycles")
+    axes.grid(alpha=0.3, which="both")
+    axes.legend(fontsize="small")
+    return figure
+
+
+def draw(data, output):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    output.mkdir(parents=True, exist_ok=True)
+    plots = (
+        ("vref_temp.png", plot_vref, data["curves"]),
+        ("wake.png", plot_wake, data["wake"]),
+        ("follower_loop.png", plot_loop, data["loops"]),
+        ("vbuf_hist.png", plot_histogram, data["samples"]),
+        ("idd_period.png", plot_supply, data["supply"]),
+    )
+    for name, plot, series in plots:
+        figure = plot(pyplot, series)
+        path = output / name
+        figure.savefig(path, dpi=DPI, metadata={"Software": "doc/plots.py"})
+        pyplot.close(figure)
+        print(f"wrote {path}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Datasheet plots from a sign-off run folder")
+    parser.add_argument("run", type=Path, help="run folder, with spec/ beneath it")
+    parser.add_argument("output", type=Path, help="folder for the PNG files")
+    arguments = parser.parse_args(argv)
+    try:
+        data = gather(arguments.run)
+    except DataError as error:
+        sys.exit(f"plots: {error}")
+    draw(data, arguments.output)
+
+
+if __name__ == "__main__":
+    main()
