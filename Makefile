@@ -22,7 +22,7 @@ CROSSING_BENCHES := $(call names,bench,$(CROSSINGS))
 CROSSING_CORNERS := $(call names,corner,$(CROSSINGS))
 CROSSING_JOBS ?= 3
 
-.PHONY: all frame model seq bench test unit crossings rtl layout picture plots check-pdk check-bench clean
+.PHONY: all frame model seq flow bench test unit crossings rtl layout picture plots check-pdk check-bench clean
 
 all: frame
 
@@ -36,6 +36,10 @@ model: bench
 # the sequencer's testbench and reset test, logs in build/seq
 seq:
 	bash benches/seq.sh
+
+# the sequencer through the stock OpenROAD flow, into build/flow
+flow: check-pdk
+	bash flow/run.sh
 
 # one bench at one corner, for design work
 bench: check-pdk check-bench rtl
