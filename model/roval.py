@@ -146,25 +146,33 @@ def settled_vbuf(model, temp, follower_offset, errors):
 class Wake:
     """The follower's slew-limited first-order response to the core's VREF after a release.
 
-    The core's own response is taken from the release bench as it is. While BOOST is high the
-    follower has its boosted slew rate, bandwidth and offset. When BOOST falls, the boost current
-    decays with the bench's time constant, and the offset and bandwidth follow it.
+    The core's own response is taken from the release bench as it is, both its start and the bump
+    that the follower's tail step leaves on VREF once BOOST falls. While BOOST is high the follower
+    has its boosted slew rate, bandwidth and offset. When BOOST falls, the boost current decays with
+    the bench's time constant, and the offset and bandwidth follow it.
     """
 
     def __init__(self, data):
         time = np.asarray(data["release_t"]) - data["release_at_s"]
         core = np.asarray(data["release_vref"])
-        self.core_final = float(data["release_vref_boosted"])
-        keep = (time >= 0) & (time <= data["boost_at_s"] - data["release_at_s"])
+        boost_at = data["boost_at_s"] - data["release_at_s"]
+        self.core_final = float(data["release_vref_final"])
+        keep = (time >= 0) & (time <= boost_at)
         self.core_time = time[keep]
         self.core_shape = core[keep] / self.core_final
+        after = time >= boost_at
+        self.bump_time = time[after] - boost_at
+        self.bump_shape = core[after] / self.core_final - 1
         self.slew = {mode: data[f"follower_slew_{mode}_v_per_s"] for mode in ("normal", "boost")}
         self.tau = {mode: 1 / (2 * math.pi * data[f"follower_f3db_{mode}_hz"]) for mode in ("normal", "boost")}
         self.offset = {mode: data[f"follower_offset_{mode}_v"] for mode in ("normal", "boost")}
         self.decay = data["boost_decay_s"]
 
-    def core(self, time, final):
-        return final * np.interp(time, self.core_time, self.core_shape, left=0.0, right=1.0)
+    def core(self, time, final, boost_at):
+        start = np.interp(time, self.core_time, self.core_shape, left=0.0, right=1.0)
+        since = time - boost_at
+        bump = np.where(since >= 0, np.interp(since, self.bump_time, self.bump_shape, right=0.0), 0.0)
+        return final * (start + bump)
 
     def response(self, core_final, follower_error, boost_at, ready_at, until, step=2e-9):
         """Step every frame from release to power-down. Returns the final VBUF, the largest error
@@ -179,7 +187,7 @@ class Wake:
             offset = self.offset["normal"] + (self.offset["boost"] - self.offset["normal"]) * fading
             tau = self.tau["normal"] + (self.tau["boost"] - self.tau["normal"]) * fading
             slew = self.slew["normal"] + (self.slew["boost"] - self.slew["normal"]) * fading
-            target = self.core(now, core_final) + offset + follower_error
+            target = self.core(now, core_final, boost_at) + offset + follower_error
             vbuf = vbuf + np.clip((target - vbuf) * -np.expm1(-step / tau), -slew * step, slew * step)
             error = np.abs(vbuf - final)
             ready_error = np.where(now >= ready_at, np.maximum(ready_error, error), ready_error)
@@ -210,7 +218,7 @@ def frames(model, data, temp, wake_cycles, active_s, period_s, count, seed):
     core_final = vref(model, temp, errors["core_offset_v"], errors["ratio"], errors["copy"], errors["diode_v"])
     nominal = float(vref(model, temp))
     wake = Wake(data)
-    core_final = core_final * wake.core_final / nominal  # the release bench's settled level, moved by each draw
+    core_final = core_final * wake.core_final / nominal  # the release bench's final level, moved by each draw
     phase = generator.uniform(0.0, CLOCK_S, count)
     boost_at = phase + (1 + wake_cycles) * CLOCK_S
     ready_at = boost_at + SETTLE_CYCLES * CLOCK_S
@@ -249,7 +257,7 @@ def release_figures(data):
         "release_at_s": RELEASE_AT_S,
         "boost_at_s": BOOST_AT_S,
         "supply_pd_a": mean(0.5e-6, RELEASE_AT_S, supply),
-        "release_vref_boosted": mean(BOOST_AT_S - 0.2e-6, BOOST_AT_S, core),
+        "release_vref_final": mean(time[-1] - 0.5e-6, time[-1], core),
     }
     early = (time >= RELEASE_AT_S) & (time <= BOOST_AT_S)
     found["start_charge_c"] = float(np.trapezoid(supply[early] - data["supply_boost_a"], time[early]))

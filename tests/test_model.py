@@ -125,10 +125,12 @@ class Mismatch(unittest.TestCase):
 
 class WakeResponse(unittest.TestCase):
 
-    def wake(self, slew):
-        time = np.arange(0.0, 2.2e-6, 1e-9)
+    def wake(self, slew, bump=0.0):
+        time = np.arange(0.0, 8e-6, 1e-9)
+        after = time >= 2.2e-6
+        vref = np.where(after, 0.7 + bump * np.exp(-(time - 2.2e-6) / 1e-6), 0.7)
         data = {
-            "release_t": time + 1e-6, "release_vref": np.full(len(time), 0.7), "release_vref_boosted": 0.7,
+            "release_t": time + 1e-6, "release_vref": vref, "release_vref_final": 0.7,
             "release_at_s": 1e-6, "boost_at_s": 3.2e-6, "boost_decay_s": 1e-6,
             "follower_slew_normal_v_per_s": slew, "follower_slew_boost_v_per_s": slew,
             "follower_f3db_normal_hz": 1e9, "follower_f3db_boost_hz": 1e9,
@@ -153,6 +155,16 @@ class WakeResponse(unittest.TestCase):
         # after BOOST falls the 4 mV offset fades by e every microsecond; READY is 0.4 us later
         _, ready_error, _, _ = wake.response(np.array([0.7]), np.array([0.0]), np.array([2e-6]), np.array([2.4e-6]), 6e-6)
         self.assertAlmostEqual(ready_error[0] * 1000, 4 * math.exp(-0.4), delta=0.05)
+
+
+    def test_vref_bump_after_boost_is_seen_from_ready(self):
+        # a 2 mV bump on VREF when BOOST falls, fading by e every microsecond; READY is 0.4 us later
+        wake = self.wake(1e7, bump=0.002)
+        _, ready_error, _, _ = wake.response(np.array([0.7]), np.array([0.0]), np.array([2e-6]), np.array([2.4e-6]), 6e-6)
+        self.assertAlmostEqual(ready_error[0] * 1000, 2 * math.exp(-0.4), delta=0.05)
+        wake = self.wake(1e7, bump=-0.002)
+        _, ready_error, _, _ = wake.response(np.array([0.7]), np.array([0.0]), np.array([2e-6]), np.array([2.4e-6]), 6e-6)
+        self.assertAlmostEqual(ready_error[0] * 1000, 2 * math.exp(-0.4), delta=0.05)
 
 
 class Frames(unittest.TestCase):
