@@ -11,7 +11,7 @@ cload vbuf 0 10p
 
 .control
 set num_threads=1
-save v(xdut.vref) v(vbuf) v(vdd) v(xdut.pg) v(xdut.xcore.va) v(xdut.xcore.vb) v(xdut.xcore.n1) v(xdut.xcore.n2) v(xdut.xcore.tail) v(xdut.xcore.nb) v(xdut.xcore.cs) v(xdut.xfollower.ntail) v(xdut.xfollower.nmirror) v(xdut.xfollower.nbias)
+save v(xdut.vref) v(vbuf) v(vdd) v(xdut.pg) v(xdut.xcore.va) v(xdut.xcore.vb) v(xdut.xcore.n1) v(xdut.xcore.n2) v(xdut.xcore.n1c) v(xdut.xcore.n2c) v(xdut.xcore.tail) v(xdut.xcore.nb) v(xdut.xcore.cs) v(xdut.xfollower.ntail) v(xdut.xfollower.nind) v(xdut.xfollower.nfbd) v(xdut.xfollower.nmirror) v(xdut.xfollower.nbias)
 tran 10n 8u
 meas tran vref find v(xdut.vref) at=7.9u
 meas tran vbuf_end find v(vbuf) at=7.9u
@@ -27,10 +27,14 @@ meas tran vds_mirror_b find vds_mirror_b_wave at=7.9u
 let vds_copy_wave = v(vdd) - v(xdut.vref)
 meas tran vds_copy find vds_copy_wave at=7.9u
 meas tran vds_tail find v(xdut.xcore.tail) at=7.9u
-let vds_pair_a_wave = v(xdut.xcore.n1) - v(xdut.xcore.tail)
+let vds_pair_a_wave = v(xdut.xcore.n1c) - v(xdut.xcore.tail)
 meas tran vds_pair_a find vds_pair_a_wave at=7.9u
-let vds_pair_b_wave = v(xdut.xcore.n2) - v(xdut.xcore.tail)
+let vds_pair_b_wave = v(xdut.xcore.n2c) - v(xdut.xcore.tail)
 meas tran vds_pair_b find vds_pair_b_wave at=7.9u
+let vds_cascode_a_wave = v(xdut.xcore.n1) - v(xdut.xcore.n1c)
+meas tran vds_cascode_a find vds_cascode_a_wave at=7.9u
+let vds_cascode_b_wave = v(xdut.xcore.n2) - v(xdut.xcore.n2c)
+meas tran vds_cascode_b find vds_cascode_b_wave at=7.9u
 let vds_load_b_wave = v(vdd) - v(xdut.xcore.n2)
 meas tran vds_load_b find vds_load_b_wave at=7.9u
 let vds_stage2_wave = v(xdut.pg) - v(xdut.xcore.cs)
@@ -38,15 +42,19 @@ meas tran vds_stage2 find vds_stage2_wave at=7.9u
 let vds_bias_wave = v(vdd) - v(xdut.xcore.nb)
 meas tran vds_bias find vds_bias_wave at=7.9u
 meas tran vds_follower_tail find v(xdut.xfollower.ntail) at=7.9u
-let vds_follower_in_wave = v(xdut.xfollower.nmirror) - v(xdut.xfollower.ntail)
+let vds_follower_in_wave = v(xdut.xfollower.nind) - v(xdut.xfollower.ntail)
 meas tran vds_follower_in find vds_follower_in_wave at=7.9u
-let vds_follower_fb_wave = v(vbuf) - v(xdut.xfollower.ntail)
+let vds_follower_fb_wave = v(xdut.xfollower.nfbd) - v(xdut.xfollower.ntail)
 meas tran vds_follower_fb find vds_follower_fb_wave at=7.9u
+let vds_follower_cascode_in_wave = v(xdut.xfollower.nmirror) - v(xdut.xfollower.nind)
+meas tran vds_follower_cascode_in find vds_follower_cascode_in_wave at=7.9u
+let vds_follower_cascode_fb_wave = v(vbuf) - v(xdut.xfollower.nfbd)
+meas tran vds_follower_cascode_fb find vds_follower_cascode_fb_wave at=7.9u
 let vds_follower_out_wave = v(vdd) - v(vbuf)
 meas tran vds_follower_out find vds_follower_out_wave at=7.9u
 let vds_follower_copy_wave = v(vdd) - v(xdut.xfollower.nbias)
 meas tran vds_follower_copy find vds_follower_copy_wave at=7.9u
-compose vds values $&vds_mirror_a $&vds_mirror_b $&vds_copy $&vds_tail $&vds_pair_a $&vds_pair_b $&vds_load_b $&vds_stage2 $&vds_bias $&vds_follower_tail $&vds_follower_in $&vds_follower_fb $&vds_follower_out $&vds_follower_copy
+compose vds values $&vds_mirror_a $&vds_mirror_b $&vds_copy $&vds_tail $&vds_pair_a $&vds_pair_b $&vds_cascode_a $&vds_cascode_b $&vds_load_b $&vds_stage2 $&vds_bias $&vds_follower_tail $&vds_follower_in $&vds_follower_fb $&vds_follower_cascode_in $&vds_follower_cascode_fb $&vds_follower_out $&vds_follower_copy
 let vds_min_mv = 1000*minimum(vds)
 print vds_min_mv
 .endc

@@ -16,14 +16,20 @@ set row(N2) {
     xntail2 nfet_01v8     {w 2 l 4}       {d tail u g nb u s VSS r}
     xstail  nfet_01v8     {w 0.42 l 0.15} {d tail u g PD u s VSS r}
     xsnb    nfet_01v8     {w 0.42 l 0.15} {d nb u g PD u s VSS r}
+    xscasc  nfet_01v8     {w 0.42 l 0.15} {d vcasc u g PD u s VSS r}
 }
 set row(N1) {
     xncsen  nfet_01v8     {w 0.42 l 0.15} {d cs d g PDB u s VSS r}
     xncs    nfet_01v8     {w 2 l 8}       {d OA u g n2 u s cs d}
-    xnin1a  nfet_01v8_lvt {w 4 l 8}       {d n1 u g va d s tail d}
-    xnin2a  nfet_01v8_lvt {w 4 l 8}       {d n2 u g vb d s tail d}
-    xnin2b  nfet_01v8_lvt {w 4 l 8}       {d n2 u g vb d s tail d}
-    xnin1b  nfet_01v8_lvt {w 4 l 8}       {d n1 u g va d s tail d}
+    xncasd  nfet_01v8_lvt {w 0.42 l 8}    {d vcasc u g vcasc u s tail d}
+    xncas1a nfet_01v8_lvt {w 4 l 1}       {d n1 u g vcasc u s n1c u}
+    xncas1b nfet_01v8_lvt {w 4 l 1}       {d n1 u g vcasc u s n1c u}
+    xnin1a  nfet_01v8_lvt {w 4 l 8}       {d n1c u g va d s tail d}
+    xnin2a  nfet_01v8_lvt {w 4 l 8}       {d n2c u g vb d s tail d}
+    xnin2b  nfet_01v8_lvt {w 4 l 8}       {d n2c u g vb d s tail d}
+    xnin1b  nfet_01v8_lvt {w 4 l 8}       {d n1c u g va d s tail d}
+    xncas2a nfet_01v8_lvt {w 4 l 1}       {d n2 u g vcasc u s n2c u}
+    xncas2b nfet_01v8_lvt {w 4 l 1}       {d n2 u g vcasc u s n2c u}
 }
 set row(P) {
     xspg    pfet_01v8     {w 1 l 0.15}    {d PG u g PDB u s VDD r}
@@ -32,6 +38,7 @@ set row(P) {
     xsn2    pfet_01v8     {w 0.42 l 0.15} {d n2 d g PDB u s VDD r}
     xpld1   pfet_01v8_lvt {w 4 l 8}       {d n1 d g n1 d s VDD r}
     xpld2   pfet_01v8_lvt {w 4 l 8}       {d n2 d g n1 d s VDD r}
+    xpcas   pfet_01v8     {w 1 l 4}       {d vcasc d g PG u s VDD r}
 }
 # Mirror units share one gate line. The bias unit's lower gate contact takes PG to its track,
 # and the dummies are tied off to VDD, so LVS drops them.

@@ -43,10 +43,19 @@ xntail2 tail nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 
 * INPUT PAIR AND LOAD
 * VB drives the output side, so VB rising lowers n2 and the second stage lifts PG.
 * Each side is drawn as two parallel halves of w=4, placed ABBA.
-xnin1 n1 va tail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.7 mV sigma
-xnin2 n2 vb tail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnin1 n1c va tail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.7 mV sigma
+xnin2 n2c vb tail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpld1 n1 n1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; strong inversion, low gm
 xpld2 n2 n1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* PAIR CASCODES
+* The lvt pair's threshold falls about 5 mV per volt of VDS at any length. n1 follows VDD while n2
+* does not, so without cascodes the offset moved 2 mV over the supply range. The bias diode sits
+* on the tail and runs far denser than the cascodes, which leaves the pair 0.25 to 0.3 V of VDS.
+xncas1 n1 vcasc n1c VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xncas2 n2 vcasc n2c VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpcas vcasc PG VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; quarter unit, 0.25 uA
+xncasd vcasc vcasc tail VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * SECOND STAGE
 * The short diode on OA is this stage's load. It keeps PG's impedance low, so PG's pole sits
@@ -65,6 +74,7 @@ xsnb nb PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 * The pair's gates go to VSS with the resistor string, so the pair is off while its tail is parked.
 xsva va PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long, equal leakage on both inputs
 xsvb vb PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long, equal leakage on both inputs
+xscasc vcasc PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xstail tail PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends roval_core

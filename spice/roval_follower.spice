@@ -51,10 +51,19 @@ xmbtail8 ntail nboost VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd
 * INPUT PAIR AND LOAD
 * The pair's gate is the largest load on VREF, which comes from a 1 uA diode, so a larger pair
 * slows the macro's wake and costs phase margin at small loads.
-xmin nmirror VREF ntail VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; 0.5 mV sigma, low VGS
-xmfb VBUF FB ntail VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; 0.5 mV sigma, low VGS
+xmin nind VREF ntail VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; 0.5 mV sigma, low VGS
+xmfb nfbd FB ntail VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; 0.5 mV sigma, low VGS
 xmload nmirror nmirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; gain, 0.3 V VDS for the pair in boost
 xmout VBUF nmirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; gain, 0.3 V VDS for the pair in boost
+
+* PAIR CASCODES
+* nmirror follows VDD while VBUF does not, and the lvt pair's threshold moves with its VDS, so the
+* cascodes hold both drains together. The bias diode runs 1 uA from the tail and leaves the pair
+* 0.2 to 0.26 V of VDS, so it stays saturated with the boost tail on.
+xmcin nmirror vcas nind VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmcfb VBUF vcas nfbd VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmcascopy vcas PG VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; core mirror unit, 1 uA
+xmcasdio vcas vcas ntail VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; dense, high VGS
 
 * MINIMUM LOAD
 * The pair's gate brings VREF's node into the loop, which takes 7 to 13 degrees at small loads.
@@ -66,6 +75,7 @@ xsbias nbias PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 xsboost nboost PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum switch
 xsbd nbd PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum switch
 xsmirror nmirror PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum switch
+xscas vcas PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum switch
 xstail ntail PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pair's gates are parked too
 xsout VBUF PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; parks 12 pF in 70 ns
 
@@ -74,6 +84,7 @@ cwbias nbias VSS 3f
 cwboost nboost VSS 3f
 cwtail ntail VSS 5f
 cwmirror nmirror VSS 3f
+cwcas vcas VSS 3f
 cwout VBUF VSS 10f
 cwpg PG VSS 15f ; a third of the PG and OA wire from the drawn core
 .ends roval_follower
