@@ -3,7 +3,7 @@ Design review
 
 ROVAL was reviewed twice, once as a plan and once as a first cut built in transistors. Each finding is a case that fails the design as it then stood, with its fix and the run that covers it. No limit was eased for any of them.
 
-The figures come from these runs, all made on 2026-12-25.
+The figures come from these runs, all made on 2026-12-25. Runs A to D were made before both op-amp pairs got their cascodes (see the design notes), and E to J on the design as delivered. Where a figure of run A is quoted, run E gives the current one in the datasheet.
 
 .. list-table::
    :header-rows: 1
@@ -24,6 +24,24 @@ The figures come from these runs, all made on 2026-12-25.
    * - D
      - ``signoff sim signoff/roval.toml frame wake --schematic --samples 0`` at each corner, on scratch copies that differ only in the parking switches and the second stage's enable switch
      - da0273d
+   * - E
+     - ``signoff run signoff/roval.toml -j 5``, SIGNOFF PASS
+     - clean clone of 20577b3
+   * - F
+     - ``signoff run signoff/roval_core.toml -j 2``, SIGNOFF PASS
+     - clean clone of 20577b3
+   * - G
+     - ``make crossings``, which wrote ``doc/crossings.rst``, 117 of 117 results met
+     - clean clone of 20577b3
+   * - H
+     - ``signoff sim signoff/roval.toml frame --samples 0 --at wake_cycles=0,2,4,6,8,10,12,16,20`` at each corner
+     - 1072b55
+   * - I
+     - ``signoff sim --schematic --samples 0`` at each corner of a scratch deck that sweeps the conducting copy's supply from 1.62 to 1.98 V and prints the change of VREF, of VBUF - VREF and of VA - VB, and a one-device sweep of the lvt pair device and the lvt load, neither committed
+     - scratch copies of 3553332, one for each attempt in the design notes
+   * - J
+     - ``signoff sim signoff/roval.toml model drift --corner typ --samples 0`` with ``tests/faults/diode_wl_swapped.patch`` applied
+     - clean clone of 20577b3
 
 Review of the plan
 ------------------
@@ -48,17 +66,17 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
      - READY at 3.25 us with a 3.0 us slow-corner wake left 7% margin, so a 3.3 us wake would pass the 5 us row and fail every wake of a frame.
      - serious
      - The wake is budgeted against READY. The frame row tracks the error from READY to the next power-down, and wake and frame use one wake_cycles (40) at every corner.
-     - frame_ready at every corner, 1.09 mV at slow (run A)
+     - frame_ready at every corner, 1.02 mV at slow and 3.44 mV at fast (run E)
    * - R2
      - At ss, 1.62 V, 0 C a pfet_01v8 needs 1.23 V of VSG at 1 uA, so PG must reach about 0.3 V, which a five-transistor op-amp output cannot.
      - serious
      - The core op-amp drives PG from an nfet common-source stage, its loads are pfet_01v8_lvt, and every stack keeps 0.1 V of VDS.
-     - dc bench prints each stack's VDS, row stack_vds (least 203 mV at slow, 145 mV at fast, run A) and stack_vds_fast_1v62 (144 mV)
+     - dc bench prints each stack's VDS, cascodes included, row stack_vds (least 205 mV at slow, 154 mV at fast, run E) and stack_vds_fast_1v62 (154 mV)
    * - R3
      - At the slow corner a pfet_01v8 load puts the follower's diode node near its tail, and the boosted pair leaves saturation.
      - serious
      - The follower's load is pfet_01v8_lvt, and the boosted tail is checked at the slow corner.
-     - wake bench prints the tail's VDS during boost, row boost_tail_vds (122 mV at slow, run A) and boost_tail_vds_slow_1v98 (118 mV)
+     - wake bench prints the tail's VDS during boost, row boost_tail_vds (122 mV at slow, run E) and boost_tail_vds_slow_1v98 (118 mV)
    * - R4
      - 360 squares of ``res_high_po`` make 118 to 127 kOhm, so the current is 0.85 to 0.91 uA and the drift tilts by 3 to 6 mV.
      - moderate
@@ -68,17 +86,17 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
      - The 8x branch's drain follows VA while the copy's drain sits at VREF, and a short channel tilts the copy ratio over temperature.
      - moderate
      - Mirror and copy devices are 4 um long.
-     - vref_drift (3.21 mV worst, at fast, run A). The model's copy-ratio bench is not built yet.
+     - vref_drift (3.34 mV worst, at fast, run E). The model's copy bench drives roval_out's own copy over its drain voltage at every temperature, and model_curve holds the model within 0.11, 0.17 and 0.37 mV of the macro (run E).
    * - R6
      - BOOST falling on the READY edge put the follower's tail step into the first conversion.
      - moderate
      - READY rises 8 cycles after BOOST falls. The follower's boost current also fades over about a microsecond instead of stepping.
-     - frame_ready. The sequencer's own bench is not built yet.
+     - frame_ready (2.08, 1.02 and 3.44 mV, run E). The sequencer's testbench checks READY on edge 10 + wake_cycles and BOOST's fall on edge 2 + wake_cycles for every value, with no failure in 404553 cycles (seq_bench, run E). A BOOST decode one cycle long is caught by seq_bench (planted fault, run E).
    * - R7
      - ``wake_cycles`` changing inside the load edge's window can load 0, and READY then comes 100 ns after release.
      - moderate
-     - ``wake_cycles`` must be static from two cycles before PD falls until READY.
-     - not covered yet: the sequencer's bench is on the pending list
+     - ``wake_cycles`` must be static from two cycles before PD falls until READY, and the datasheet gives the rule.
+     - seq_bench (run E). The testbench changes ``wake_cycles`` only while PD is high at least two cycles before the release, or after READY, counts a failure if it breaks that window itself, and checks that BOOST and READY follow the held value for every value from 0 to 63.
    * - S1
      - A macro that hangs in a starved state at one corner passes startup, wake and frame_ready, which compare it with itself, while vref and frame_vbuf run at typical only.
      - serious
@@ -103,12 +121,12 @@ The built first cut was read against the specification, the locked rows and the 
      - In power-down the core op-amp's tail, VA and VB (and with them the resistor string) and the follower's tail sat between devices that are off, so those nodes were not parked.
      - serious
      - VA and VB each have a long switch (0.42/1) to VSS, which takes the pair's gates low with the resistor string, so the pair is off while the tails are parked. The core and follower tails have their switches back. The second stage's enable switch went from 1/0.15 to 0.42/0.15 to keep the wake from growing.
-     - idd_pd, 1.55 nA at fast (run A). Against the same tree without the repair (run D), the wake is 0.013 to 0.021 us shorter at every corner and frame_ready is 0.0019 to 0.0029 mV larger. That increase is a deviation from the repair as asked, recorded in the design notes.
+     - idd_pd, 1.85 nA at fast (run E). Against the same tree without the repair (run D), the wake is 0.013 to 0.021 us shorter at every corner and frame_ready is 0.0019 to 0.0029 mV larger. That increase is a deviation from the repair as asked, recorded in the design notes.
    * - Repair 2
      - The follower with its boost tail on is a second state of the same loop, and its stability was not shown.
      - serious
      - follower_loop takes a boost parameter that holds BST high. A row of the project's own asks for 55 degrees with BOOST high, 1 to 20 pF, at every corner.
-     - follower_pm_boost, least 70.5, 70.1 and 71.7 degrees at typ, slow and fast (run A)
+     - follower_pm_boost, least 68.1, 67.3 and 70.3 degrees at typ, slow and fast (run E)
    * - Repair 3
      - The leaves mixed ``;`` and ``$`` as comment markers.
      - moderate
@@ -118,24 +136,24 @@ The built first cut was read against the specification, the locked rows and the 
      - Under mismatch the solved copy of the macro draws its own mismatch, so startup_state with samples would measure the spread between two copies rather than a hung start-up. frame_ready is locked without samples.
      - serious
      - Three rows of the project's own with 30 fixed-seed samples at typ. startup_state and frame_ready are unchanged.
-     - startup_ramp_mc and startup_release_mc (730.5 to 740.3 mV), ready_err_mc (0.64 to 0.97 mV), run A
+     - startup_ramp_mc and startup_release_mc (726.8 to 738.8 mV), ready_err_mc (1.62 to 2.64 mV), run E
    * - P2
      - Extraction adds capacitance on PG and n2, so a once-met row such as core_pm could miss and be listed pending while CI stays green.
      - serious
      - Only vref, vref_drift and core_drift, first judged on the extracted core, may stand pending after three recorded attempts. Every other row must stay met.
-     - CI. Every row that was met is met with the core extracted (run A), and core_drift is met at every corner (run B). None of the three stands pending.
+     - CI. Every row is met with the core extracted (run E), and core_drift is met at every corner (run F). None of the three stands pending.
    * - P3
      - The model's plan left out the copy ratio against temperature, so a planted fault on the copy's length would move only the transistors.
      - serious
      - The model gets a copy-ratio bench, and the fault that moves the model is planted in one of its inputs.
-     - not covered yet: the model and that fault are on the pending list
+     - model_curve (run E). The planted fault swaps the W and L of roval_out's diode nfet, which the model's diode bench reads from the leaf. With it the macro's VREF falls from 608 to 542 mV over 0 to 85 C and the model's curve moves by 54.2 mV (run J). vref_drift catches it at every corner (run E).
    * - P4
      - A process crossing kept as a row needs a new corner in a CI configuration, where every locked row would also be judged.
      - serious
      - Supply crossings are rows of the project's own on the locked corners. A process crossing that misses is mended, or recorded in the crossings table and listed as pending.
-     - crossings table, 117 of 117 results met (run C). Rows wake_slow_1v98, boost_tail_vds_slow_1v98, core_pm_slow_1v98 and stack_vds_fast_1v62 (run A). No process crossing missed.
+     - crossings table, 117 of 117 results met (run G). Rows wake_slow_1v98, boost_tail_vds_slow_1v98, core_pm_slow_1v98 and stack_vds_fast_1v62 (run E). No process crossing missed.
    * - P5
      - Removing the PG and OA wire-load estimates from the drawn core would leave the wires from the core to the other blocks unloaded.
      - moderate
      - The core's estimates are gone, and each of roval_out, roval_start and roval_follower carries 15 fF on PG, a third of the former 45 fF on PG and OA.
-     - LVS of the core (run B) and every bench of run A
+     - LVS of the core (run F) and every bench of run E

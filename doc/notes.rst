@@ -104,13 +104,13 @@ The model's macro deck first ran the temperature sweep with a short save list an
 Line regulation of 4.4 to 4.6 mV
 --------------------------------
 
-VBUF moved 4.35, 4.43 and 4.56 mV over 1.62 to 1.98 V at typ, slow and fast (stretch limit 3 mV). A DC sweep of the supply on the conducting copy split it into about 2 mV from the core and 2 mV from the follower. In both op-amps one drain of the nfet_01v8_lvt pair follows VDD (n1 in the core, nmirror in the follower) while the other is held (n2 by the second stage, VBUF by the loop).
+VBUF moved 4.35, 4.43 and 4.56 mV over 1.62 to 1.98 V at typ, slow and fast (stretch limit 3 mV, run A of the design review). A DC sweep of the supply on the conducting copy (run I) split it into about 2 mV from the core and 2 mV from the follower. In both op-amps one drain of the nfet_01v8_lvt pair follows VDD (n1 in the core, nmirror in the follower) while the other is held (n2 by the second stage, VBUF by the loop).
 
 - Attempt 1 was the follower's loads at twice the length (12/8 for 6/4). The follower's share fell only from 2.0 to 1.84 mV at typ.
 - Attempt 2 was the follower's pair at twice the length (48/8 for 24/4). The share fell only to 1.96 mV.
 - A one-device sweep then showed the cause. At fixed VGS the lvt pair device passes 3.7% more current when its VDS goes from 0.5 to 0.86 V at L = 4 um, and 3.5% more at L = 8 um. Its threshold thus falls about 5 mV per volt of VDS whatever the length, and the 0.36 V step becomes about 2 mV of input offset in each op-amp. The pfet_01v8_lvt loads moved only 0.7% (L = 4) and 0.4% (L = 8) over the same step.
 - Attempt 3 put nfet_01v8_lvt cascodes on both drains of each pair. Their gates sit on a diode that runs from the tail and is far denser than the cascodes, so the pair keeps a fixed VDS at every corner. The first follower sizing (diode 0.42/2, cascodes 8/0.5) left the boosted pair in triode, which slowed the wake to 3.2 us at fast and dropped the boosted tail to 92 mV. A diode of 0.42/8 with 16/0.5 cascodes fixed that, but left the feedback cascode 54 mV of VDS at fast. The built sizing is a 0.42/3 diode, which gives the pair 0.2 to 0.26 V and its cascodes at least 0.23 V.
 
-With both op-amps cascoded the supply step moves VBUF 0.77, 0.78 and 0.99 mV (run F of the design review). The core gained two cascodes (each drawn as two 4/1 halves), a bias diode, a quarter-unit PG copy and a park switch, and grew from 5709.6 to 6411.7 um2.
+With both op-amps cascoded the supply step moves VBUF 0.77, 0.78 and 0.99 mV (run E of the design review). The core gained two cascodes (each drawn as two 4/1 halves), a bias diode, a quarter-unit PG copy and a park switch, and grew from 5709.6 to 6411.7 um2.
 
 The READY error grew from 0.70, 1.09 and 1.30 mV to 2.08, 1.02 and 3.44 mV. When BOOST falls, ntail rises about 0.11 V as the boost current fades, and the pair's gate charge lifts VREF, which only its 1 uA diode holds, by up to 3 mV at fast. Before the cascodes the follower's offset moved about 2 mV the other way over the same time and hid most of that bump. The cascoded follower's offset hardly depends on its tail current, so the bump now reaches VBUF. It stays within half of the 7 mV limit.
