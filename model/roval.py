@@ -136,11 +136,6 @@ def draw(sigma, count, generator):
     return {name: generator.normal(0.0, value, count) for name, value in sigma.items()}
 
 
-def settled_vbuf(model, temp, follower_offset, errors):
-    core = vref(model, temp, errors["core_offset_v"], errors["ratio"], errors["copy"], errors["diode_v"])
-    return core + follower_offset + errors["follower_offset_v"]
-
-
 # WAKE
 
 class Wake:
@@ -176,12 +171,11 @@ class Wake:
 
     def response(self, core_final, follower_error, boost_at, ready_at, until, step=2e-9):
         """Step every frame from release to power-down. Returns the final VBUF, the largest error
-        from READY on, the time of the last error above the signal limit, and the first frame's trace."""
+        from READY on, and the time of the last error above the signal limit."""
         final = core_final + self.offset["normal"] + follower_error
         vbuf = np.zeros_like(core_final)
         ready_error = np.zeros_like(core_final)
         settle = np.zeros_like(core_final)
-        trace = []
         for now in np.arange(0.0, until + step / 2, step):
             fading = np.where(now < boost_at, 1.0, np.exp(-np.maximum(now - boost_at, 0) / self.decay))
             offset = self.offset["normal"] + (self.offset["boost"] - self.offset["normal"]) * fading
@@ -192,8 +186,7 @@ class Wake:
             error = np.abs(vbuf - final)
             ready_error = np.where(now >= ready_at, np.maximum(ready_error, error), ready_error)
             settle = np.where(error > SIGNAL_MV / 1000, now + step, settle)
-            trace.append((now, vbuf[0]))
-        return final, ready_error, settle, np.array(trace)
+        return final, ready_error, settle
 
 
 # FRAMES
@@ -224,7 +217,7 @@ def frames(model, data, temp, wake_cycles, active_s, period_s, count, seed):
     ready_at = boost_at + SETTLE_CYCLES * CLOCK_S
     if np.any(ready_at >= active_s):
         raise ValueError("READY comes after the end of the active time")
-    final, ready_error, settle, _ = wake.response(core_final, errors["follower_offset_v"], boost_at, ready_at, active_s)
+    final, ready_error, settle = wake.response(core_final, errors["follower_offset_v"], boost_at, ready_at, active_s)
     return {
         "vbuf_mean_mv": 1000 * float(np.mean(final)),
         "vbuf_sigma_mv": 1000 * float(np.std(final, ddof=1)),

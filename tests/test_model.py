@@ -140,12 +140,12 @@ class WakeResponse(unittest.TestCase):
 
     def test_slew_limited_settling(self):
         # 0.7 V at 1 V/us is within 7 mV after 0.693 us
-        final, ready_error, settle, _ = self.wake(1e6).response(
+        final, ready_error, settle = self.wake(1e6).response(
             np.array([0.7]), np.array([0.0]), np.array([4e-6]), np.array([4.2e-6]), 5e-6, step=1e-9)
         self.assertAlmostEqual(settle[0] * 1e6, 0.693, delta=0.003)
         self.assertLess(ready_error[0], 1e-6)
         self.assertAlmostEqual(final[0], 0.7)
-        final, _, settle, _ = self.wake(2e6).response(
+        final, _, settle = self.wake(2e6).response(
             np.array([0.7]), np.array([0.0]), np.array([4e-6]), np.array([4.2e-6]), 5e-6, step=1e-9)
         self.assertAlmostEqual(settle[0] * 1e6, 0.3465, delta=0.003)
 
@@ -153,17 +153,17 @@ class WakeResponse(unittest.TestCase):
         wake = self.wake(1e7)
         wake.offset = {"normal": 0.0, "boost": -0.004}
         # after BOOST falls the 4 mV offset fades by e every microsecond; READY is 0.4 us later
-        _, ready_error, _, _ = wake.response(np.array([0.7]), np.array([0.0]), np.array([2e-6]), np.array([2.4e-6]), 6e-6)
+        _, ready_error, _ = wake.response(np.array([0.7]), np.array([0.0]), np.array([2e-6]), np.array([2.4e-6]), 6e-6)
         self.assertAlmostEqual(ready_error[0] * 1000, 4 * math.exp(-0.4), delta=0.05)
 
 
     def test_vref_bump_after_boost_is_seen_from_ready(self):
         # a 2 mV bump on VREF when BOOST falls, fading by e every microsecond; READY is 0.4 us later
         wake = self.wake(1e7, bump=0.002)
-        _, ready_error, _, _ = wake.response(np.array([0.7]), np.array([0.0]), np.array([2e-6]), np.array([2.4e-6]), 6e-6)
+        _, ready_error, _ = wake.response(np.array([0.7]), np.array([0.0]), np.array([2e-6]), np.array([2.4e-6]), 6e-6)
         self.assertAlmostEqual(ready_error[0] * 1000, 2 * math.exp(-0.4), delta=0.05)
         wake = self.wake(1e7, bump=-0.002)
-        _, ready_error, _, _ = wake.response(np.array([0.7]), np.array([0.0]), np.array([2e-6]), np.array([2.4e-6]), 6e-6)
+        _, ready_error, _ = wake.response(np.array([0.7]), np.array([0.0]), np.array([2e-6]), np.array([2.4e-6]), 6e-6)
         self.assertAlmostEqual(ready_error[0] * 1000, 2 * math.exp(-0.4), delta=0.05)
 
 
