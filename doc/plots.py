@@ -2,11 +2,14 @@ import argparse
 import csv
 import json
 import math
-import re
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+
+import blocks  # noqa: E402
+import roval  # noqa: E402
 
 CORNERS = ("typ", "slow", "fast")
 COLOURS = {"typ": "tab:blue", "slow": "tab:red", "fast": "tab:green"}
@@ -36,37 +39,26 @@ def read_text(path):
 def number(text, where):
     """A finite float, or an error that names the file and line."""
     try:
-        value = float(text)
-    except (TypeError, ValueError):
-        raise DataError(f"{where}: not a number: {text!r}") from None
-    if not math.isfinite(value):
-        raise DataError(f"{where}: not a finite number: {text!r}")
-    return value
+        return blocks.finite(text, where)
+    except blocks.BenchError as error:
+        raise DataError(str(error)) from None
 
 
 def read_wrdata(path, count):
     """Scale and vectors of an ngspice wrdata file of count real vectors, each column pair sharing one scale."""
-    rows = []
-    for line_number, line in enumerate(read_text(path).splitlines(), 1):
-        fields = line.split()
-        if not fields:
-            continue
-        where = f"{path}:{line_number}"
-        if len(fields) != 2 * count:
-            raise DataError(f"{where}: {len(fields)} columns, expected {2 * count}")
-        values = [number(field, where) for field in fields]
-        if any(values[2 * index] != values[0] for index in range(count)):
-            raise DataError(f"{where}: the vectors do not share one scale")
-        rows.append(values)
-    if len(rows) < 2:
-        raise DataError(f"{path}: {len(rows)} rows, too few to draw")
+    try:
+        data = blocks.table(path, count)
+    except blocks.BenchError as error:
+        raise DataError(str(error)) from None
+    if len(data) < 2:
+        raise DataError(f"{path}: {len(data)} rows, too few to draw")
 
     # A rerun appended to the same file, or a stepped sweep, shows up as a scale that falls back.
-    scale = [row[0] for row in rows]
+    scale = data[:, 0].tolist()
     for index in range(1, len(scale)):
         if scale[index] <= scale[index - 1]:
             raise DataError(f"{path}: the scale falls back after row {index}, so the file holds more than one sweep")
-    return scale, [[row[2 * index + 1] for row in rows] for index in range(count)]
+    return scale, [data[:, index + 1].tolist() for index in range(count)]
 
 
 def read_curve(path):
@@ -87,14 +79,10 @@ def read_curve(path):
 
 def read_printed(path, name):
     """The last 'name = value' that ngspice printed in a log."""
-    pattern = re.compile(rf"\s*{re.escape(name)}\s*=(.*)")
-    found = None
-    for line_number, line in enumerate(read_text(path).splitlines(), 1):
-        if match := pattern.fullmatch(line):
-            found = number(match[1].strip(), f"{path}:{line_number}")
-    if found is None:
-        raise DataError(f"{path}: no line {name} = VALUE")
-    return found
+    try:
+        return blocks.printed(read_text(path), name)
+    except blocks.BenchError as error:
+        raise DataError(f"{path}: {error}") from None
 
 
 def read_parameters(path, keys):
@@ -180,9 +168,6 @@ def gather(run):
 
 def supply_curves(folder):
     """Mean supply current against row period at every corner, from the model's frame-current equation."""
-    sys.path.insert(0, str(ROOT / "model"))
-    import roval
-
     defaults = roval.parse_arguments([])
     keys = ("supply_boost_a", "supply_normal_a", "boost_decay_s", "start_charge_c", "supply_pd_a")
     periods_us = [10 * 20 ** (index / 99) for index in range(100)]

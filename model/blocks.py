@@ -91,15 +91,28 @@ def run_deck(name, text, folder):
 
 
 def printed(log, name):
-    """The value of 'name = number' in an ngspice log; the last one wins, a missing one is an error."""
-    values = re.findall(rf"^{re.escape(name)}\s*=\s*([-+0-9.eE]+)\s*$", log, re.M)
+    """The value of 'name = number' in an ngspice log. The last one wins, and a missing one, or any
+    such line that holds no finite number, is an error."""
+    values = re.findall(rf"^\s*{re.escape(name)}\s*=(.*)$", log, re.M)
     if not values:
         raise BenchError(f"no value of {name} was printed")
-    return float(values[-1])
+    numbers = [finite(value.strip(), name) for value in values]
+    return numbers[-1]
+
+
+def finite(text, where):
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        raise BenchError(f"{where}: not a number: {text!r}") from None
+    if not np.isfinite(value):
+        raise BenchError(f"{where}: not a finite number: {text!r}")
+    return value
 
 
 def table(path, columns):
-    """Rows of a wrdata file: x, then y of each vector. Every row must have all its numbers."""
+    """Rows of a wrdata file: the scale, then each vector. Every row must hold finite numbers for all
+    its vectors, each beside the same scale value."""
     path = Path(path)
     if not path.is_file():
         raise BenchError(f"{path} was not written")
@@ -108,12 +121,12 @@ def table(path, columns):
         fields = line.split()
         if not fields:
             continue
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise BenchError(f"{path}:{number}: not a number: {line.strip()}") from None
-        if len(values) != 2 * columns:
-            raise BenchError(f"{path}:{number}: {len(values)} fields, expected {2 * columns}")
+        where = f"{path}:{number}"
+        if len(fields) != 2 * columns:
+            raise BenchError(f"{where}: {len(fields)} fields, expected {2 * columns}")
+        values = [finite(field, where) for field in fields]
+        if any(values[2 * k] != values[0] for k in range(columns)):
+            raise BenchError(f"{where}: the vectors do not share one scale")
         rows.append(values)
     if not rows:
         raise BenchError(f"{path} is empty")

@@ -220,6 +220,10 @@ class BenchOutputs(unittest.TestCase):
         with self.assertRaises(blocks.BenchError):
             blocks.printed("f3db = nan\n", "f3db")
 
+    def test_garbled_printed_value_fails(self):
+        with self.assertRaises(blocks.BenchError):
+            blocks.printed("f3db = 1e6\nf3db = failed\n", "f3db")
+
     def test_sweep_reshapes_by_temperature(self):
         with tempfile.TemporaryDirectory() as folder:
             path = Path(folder) / "sweep.dat"
@@ -239,6 +243,12 @@ class BenchOutputs(unittest.TestCase):
             path.write_text("1.0 0.5\n2.0 0.6\n3.0 0.7\n")
             with self.assertRaises(blocks.BenchError):
                 blocks.sweep(path, np.array([0.0, 50.0]))
+            path.write_text("1.0 0.5\n2.0 nan\n")
+            with self.assertRaises(blocks.BenchError):
+                blocks.table(path, 1)
+            path.write_text("1.0 0.5 1.0 0.6\n2.0 0.5 2.1 0.6\n")
+            with self.assertRaises(blocks.BenchError):
+                blocks.table(path, 2)
             path.write_text("1.0 0.5 1.0\n")
             with self.assertRaises(blocks.BenchError):
                 blocks.table(path, 1)
