@@ -18,8 +18,9 @@ figure() {
     echo "${lines##* }"
 }
 
+# Runs one bench and echoes its first marked lines. A run whose count is 0 checked nothing.
 run_bench() {
-    local bench=$1
+    local bench=$1 count=$2 mark=$3 counted
     if ! iverilog -g2012 -o "$out/$bench.vvp" "benches/$bench.sv" rtl/roval_seq.sv \
         > "$out/$bench.build.log" 2>&1; then
         cat "$out/$bench.build.log" >&2
@@ -31,27 +32,21 @@ run_bench() {
         echo "error: vvp failed on $bench" >&2
         exit 1
     fi
+    grep -E "^$mark " "$out/$bench.log" | head -20 >&2 || true
+    counted=$(figure "$out/$bench.log" "$count")
+    if [ "$counted" -eq 0 ]; then
+        echo "error: $bench has $count = 0" >&2
+        exit 1
+    fi
 }
 
 # SELF-CHECKING BENCH
-run_bench roval_seq_tb
-cycles=$(figure "$out/roval_seq_tb.log" cycles)
+run_bench roval_seq_tb cycles FAIL
 failures=$(figure "$out/roval_seq_tb.log" failures)
-grep -E '^FAIL ' "$out/roval_seq_tb.log" | head -20 >&2 || true
-if [ "$cycles" -eq 0 ]; then
-    echo "error: roval_seq_tb compared no cycles" >&2
-    exit 1
-fi
 
 # RESET TEST
-run_bench roval_seq_reset_tb
-samples=$(figure "$out/roval_seq_reset_tb.log" samples)
+run_bench roval_seq_reset_tb samples UNKNOWN
 unknowns=$(figure "$out/roval_seq_reset_tb.log" unknowns)
-grep -E '^UNKNOWN ' "$out/roval_seq_reset_tb.log" | head -20 >&2 || true
-if [ "$samples" -eq 0 ]; then
-    echo "error: roval_seq_reset_tb took no samples" >&2
-    exit 1
-fi
 
 echo "failures = $failures"
 echo "unknowns = $unknowns"
