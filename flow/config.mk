@@ -14,10 +14,10 @@ export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # FLOORPLAN
-# The core is sized by the power grid rather than the cells, because a 30 um core is too narrow for the met4 and met5
+# The cells fill about half of the core. A core narrower than 30 um would also be too narrow for the met4 and met5
 # straps (PDN-0185).
-export DIE_AREA  = 0 0 60 60
-export CORE_AREA = 10 10 50 50
+export DIE_AREA  = 0 0 90 90
+export CORE_AREA = 10 10 80 80
 
 # LEGALISATION
 export PRE_DETAIL_PLACE_TCL = $(DESIGN_DIR)/padding.tcl
