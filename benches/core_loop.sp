@@ -1,6 +1,7 @@
 ROVAL core loop gain, broken between OA and PG
 .include spice/roval_ctl.spice
 .include spice/roval_core.spice
+.include spice/roval_hold.spice
 .include spice/roval_out.spice
 .include spice/roval_start.spice
 .include spice/roval_follower.spice
@@ -10,13 +11,17 @@ vpd pdsrc 0 0
 rpd pdsrc pd 1k
 vboost boostsrc 0 0
 rboost boostsrc boost 1k
+vmode modesrc 0 {vdd}
+rcore modesrc core 1k
+rsample modesrc sample 1k
 
 * macro with the core loop opened by a two-injection probe
-xctl vdd 0 pd boost pda pdb bst roval_ctl
-xcore vdd 0 pda pdb oa pg roval_core
-xout vdd 0 pda pg vref roval_out
-xstart vdd 0 pdb pg vref roval_start
-xfollower vdd 0 pda pdb bst pg vref vbuf vbuf roval_follower
+xctl vdd 0 pd boost core sample pda pdb cpda cpdb bst smp smpb roval_ctl
+xcore vdd 0 cpda cpdb oa pg roval_core
+xhold vdd 0 smp smpb pg pgh roval_hold
+xout vdd 0 pda pgh vref roval_out
+xstart vdd 0 cpdb pg vref roval_start
+xfollower vdd 0 pda pdb bst pgh vref vbuf vbuf roval_follower
 cload vbuf 0 10p
 vprobe pg oa dc 0 ac 1
 iprobe 0 oa dc 0 ac 0

@@ -1,6 +1,7 @@
 ROVAL follower loop gain, broken between VBUF and FB
 .include spice/roval_ctl.spice
 .include spice/roval_core.spice
+.include spice/roval_hold.spice
 .include spice/roval_out.spice
 .include spice/roval_start.spice
 .include spice/roval_follower.spice
@@ -13,13 +14,17 @@ vpd pdsrc 0 0
 rpd pdsrc pd 1k
 vboost boostsrc 0 {boost*vdd}
 rboost boostsrc boost 1k
+vmode modesrc 0 {vdd}
+rcore modesrc core 1k
+rsample modesrc sample 1k
 
 * MACRO WITH THE FOLLOWER LOOP OPENED
-xctl vdd 0 pd boost pda pdb bst roval_ctl
-xcore vdd 0 pda pdb pg pg roval_core
-xout vdd 0 pda pg vref roval_out
-xstart vdd 0 pdb pg vref roval_start
-xdut vdd 0 pda pdb bst pg vref fb vbuf roval_follower
+xctl vdd 0 pd boost core sample pda pdb cpda cpdb bst smp smpb roval_ctl
+xcore vdd 0 cpda cpdb pg pg roval_core
+xhold vdd 0 smp smpb pg pgh roval_hold
+xout vdd 0 pda pgh vref roval_out
+xstart vdd 0 cpdb pg vref roval_start
+xdut vdd 0 pda pdb bst pgh vref fb vbuf roval_follower
 cload vbuf 0 {cload}
 
 * TWO-INJECTION PROBE

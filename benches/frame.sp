@@ -3,19 +3,21 @@ ROVAL two rows of a duty-cycled frame with the sequencer acting
 .include spice/roval.spice
 .include benches/conducting.inc
 .param wake_cycles=40
+.param refresh_rows=0
 
 * Rows run from 2 to 10 us and from 14 to 22 us, with power-down between them.
 vdd vdd 0 {vdd}
 vdigital digital 0 {vdd}
 vpd pdsrc 0 pwl(0 {vdd} 2.003u {vdd} 2.005u 0 10u 0 10.002u {vdd} 14.003u {vdd} 14.005u 0 22u 0 22.002u {vdd})
 rpd pdsrc pd 300
-xseq digital 0 pd boost ready seq_harness
-xdut vdd 0 pd boost vbuf roval
+vretain retain 0 0
+xseq digital 0 pd retain boost core sample ready seq_harness
+xdut vdd 0 pd boost core sample vbuf roval
 cload vbuf 0 10p
 
 .control
 set num_threads=1
-save v(vdd) v(vbuf) v(pd) v(ready) v(solved_vbuf)
+save v(vdd) v(vbuf) v(pd) v(ready) v(solved_vbuf) v(xdut.pg) v(xdut.pgh) v(xdut.smp)
 tran 5n 22.5u
 let pd_level = v(pd)/v(vdd)
 let ready_level = v(ready)/v(vdd)
@@ -44,6 +46,17 @@ compose wakes values $&wake1 $&wake2
 let wake_us = 1e6*maximum(wakes)
 let vbuf_mv = 1000*final2
 let state_err_mv = 1000*abs(final2 - vbuf_solved)
-print vbuf_mv ready_err_mv wake_us state_err_mv
+
+* sample switch against the core's park switch at the first power-down
+* The switch counts as open once SMP is below PGH, and PG as lifted 10 mV above its settled value.
+meas tran pg_settled find v(xdut.pg) at=$&t_down1
+let pg_lift = v(xdut.pg) - pg_settled
+let smp_over_pgh = v(xdut.smp) - v(xdut.pgh)
+let pd_from = t_down1 - 20e-9
+let pd_to = t_down1 + 0.5e-6
+meas tran t_lifted when pg_lift=0.01 rise=1 from=$&pd_from to=$&pd_to
+meas tran t_open when smp_over_pgh=0 fall=1 from=$&pd_from to=$&pd_to
+let sample_lead_ns = 1e9*(t_lifted - t_open)
+print vbuf_mv ready_err_mv wake_us state_err_mv sample_lead_ns
 .endc
 .end

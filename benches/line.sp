@@ -8,7 +8,9 @@ vpd pdsrc 0 pwl(0 {vdd} 1u {vdd} 1.002u 0)
 rpd pdsrc pd 1k
 vboost boostsrc 0 0
 rboost boostsrc boost 1k
-xdut vdd 0 pd boost vbuf roval
+rcore vdd core 1k
+rsample vdd sample 1k
+xdut vdd 0 pd boost core sample vbuf roval
 cload vbuf 0 10p
 
 .control

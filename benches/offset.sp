@@ -6,7 +6,10 @@ vpd pdsrc 0 pwl(0 {vdd} 1u {vdd} 1.002u 0)
 rpd pdsrc pd 1k
 vboost boostsrc 0 0
 rboost boostsrc boost 1k
-xdut vdd 0 pd boost vbuf roval
+vmode modesrc 0 {vdd}
+rcore modesrc core 1k
+rsample modesrc sample 1k
+xdut vdd 0 pd boost core sample vbuf roval
 cload vbuf 0 10p
 
 .control

@@ -1,4 +1,4 @@
-.subckt seq_harness vdd vss pd boost ready
+.subckt seq_harness vdd vss pd retain_src boost core sample ready
 
 * CLOCK AND RESET
 * Every source starts at 0 V and moves only after t = 0, because the Icarus shim can
@@ -16,6 +16,14 @@ vwc2 wc2_src vss pwl(0 0 3n 0 5n {vdd*(floor(wake_cycles/4) - 2*floor(wake_cycle
 vwc1 wc1_src vss pwl(0 0 3n 0 5n {vdd*(floor(wake_cycles/2) - 2*floor(wake_cycles/4))})
 vwc0 wc0_src vss pwl(0 0 3n 0 5n {vdd*(wake_cycles - 2*floor(wake_cycles/2))})
 
+* REFRESH_ROWS PINS
+vrr5 rr5_src vss pwl(0 0 3n 0 5n {vdd*(floor(refresh_rows/32) - 2*floor(refresh_rows/64))})
+vrr4 rr4_src vss pwl(0 0 3n 0 5n {vdd*(floor(refresh_rows/16) - 2*floor(refresh_rows/32))})
+vrr3 rr3_src vss pwl(0 0 3n 0 5n {vdd*(floor(refresh_rows/8) - 2*floor(refresh_rows/16))})
+vrr2 rr2_src vss pwl(0 0 3n 0 5n {vdd*(floor(refresh_rows/4) - 2*floor(refresh_rows/8))})
+vrr1 rr1_src vss pwl(0 0 3n 0 5n {vdd*(floor(refresh_rows/2) - 2*floor(refresh_rows/4))})
+vrr0 rr0_src vss pwl(0 0 3n 0 5n {vdd*(refresh_rows - 2*floor(refresh_rows/2))})
+
 * SOURCE RESISTANCE AND PIN LOAD
 rclk clk_src clk 300
 rrst rst_src rst_n 300
@@ -25,6 +33,13 @@ rwc3 wc3_src wc3 300
 rwc2 wc2_src wc2 300
 rwc1 wc1_src wc1 300
 rwc0 wc0_src wc0 300
+rretain retain_src retain 300
+rrr5 rr5_src rr5 300
+rrr4 rr4_src rr4 300
+rrr3 rr3_src rr3 300
+rrr2 rr2_src rr2 300
+rrr1 rr1_src rr1 300
+rrr0 rr0_src rr0 300
 cclk clk vss 5f
 crst rst_n vss 5f
 cwc5 wc5 vss 5f
@@ -33,9 +48,17 @@ cwc3 wc3 vss 5f
 cwc2 wc2 vss 5f
 cwc1 wc1 vss 5f
 cwc0 wc0 vss 5f
+cretain retain vss 5f
+crr5 rr5 vss 5f
+crr4 rr4 vss 5f
+crr3 rr3 vss 5f
+crr2 rr2 vss 5f
+crr1 rr1 vss 5f
+crr0 rr0 vss 5f
 
 * INPUT BRIDGES
-ain [clk rst_n pd arm_src wc5 wc4 wc3 wc2 wc1 wc0] [clk_d rst_n_d pd_raw_d arm_d wc5_d wc4_d wc3_d wc2_d wc1_d wc0_d] seq_adc
+ain [clk rst_n pd arm_src wc5 wc4 wc3 wc2 wc1 wc0 retain rr5 rr4 rr3 rr2 rr1 rr0]
++ [clk_d rst_n_d pd_raw_d arm_d wc5_d wc4_d wc3_d wc2_d wc1_d wc0_d retain_d rr5_d rr4_d rr3_d rr2_d rr1_d rr0_d] seq_adc
 .model seq_adc adc_bridge in_low={vdd/2} in_high={vdd/2}
 
 * PD is held low towards the RTL until arm rises at 16 ns, after the reset pulse,
@@ -45,11 +68,12 @@ apd [pd_raw_d arm_d] pd_d seq_and
 
 * SEQUENCER RTL
 * Ports in declaration order, inputs then outputs. A bus is listed MSB first.
-aseq [clk_d rst_n_d pd_d wc5_d wc4_d wc3_d wc2_d wc1_d wc0_d] [boost_d ready_d] seq_rtl
+aseq [clk_d rst_n_d pd_d wc5_d wc4_d wc3_d wc2_d wc1_d wc0_d retain_d rr5_d rr4_d rr3_d rr2_d rr1_d rr0_d]
++ [boost_d core_d sample_d ready_d] seq_rtl
 .model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/roval_seq.vvp"]
 
 * OUTPUT BRIDGES
-aout [boost_d ready_d] [boost_l ready_l] seq_dac
+aout [boost_d core_d sample_d ready_d] [boost_l core_l sample_l ready_l] seq_dac
 .model seq_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1n t_fall=1n
 
 * OUTPUT BUFFERS
@@ -61,7 +85,17 @@ xb5 ready_n ready_l vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 xb6 ready_n ready_l vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; buffer input stage
 xb7 ready ready_n vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 ; drive of a small cell buffer
 xb8 ready ready_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drive of a small cell buffer
+xb9 core_n core_l vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; buffer input stage
+xb10 core_n core_l vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; buffer input stage
+xb11 core core_n vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 ; drive of a small cell buffer
+xb12 core core_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drive of a small cell buffer
+xb13 sample_n sample_l vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; buffer input stage
+xb14 sample_n sample_l vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; buffer input stage
+xb15 sample sample_n vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 ; drive of a small cell buffer
+xb16 sample sample_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drive of a small cell buffer
 cboost_n boost_n vss 1f
+ccore_n core_n vss 1f
+csample_n sample_n vss 1f
 cready_n ready_n vss 1f
 cready ready vss 5f ; pin and route to the reader
 

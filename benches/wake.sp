@@ -3,14 +3,16 @@ ROVAL wake from power-down with the sequencer acting
 .include spice/roval.spice
 .include benches/conducting.inc
 .param wake_cycles=40
+.param refresh_rows=0
 
 * The harness has its own supply, so the macro's vdd carries only the macro.
 vdd vdd 0 {vdd}
 vdigital digital 0 {vdd}
 vpd pdsrc 0 pwl(0 {vdd} 2.003u {vdd} 2.005u 0)
 rpd pdsrc pd 300
-xseq digital 0 pd boost ready seq_harness
-xdut vdd 0 pd boost vbuf roval
+vretain retain 0 0
+xseq digital 0 pd retain boost core sample ready seq_harness
+xdut vdd 0 pd boost core sample vbuf roval
 cload vbuf 0 10p
 
 .control

@@ -1,7 +1,8 @@
-.subckt roval VDD VSS PD BOOST VBUF
-xctl VDD VSS PD BOOST pda pdb bst roval_ctl
-xcore VDD VSS pda pdb pg pg roval_core
-xout VDD VSS pda pg vref roval_out
-xstart VDD VSS pdb pg vref roval_start
-xfollower VDD VSS pda pdb bst pg vref VBUF VBUF roval_follower
+.subckt roval VDD VSS PD BOOST CORE SAMPLE VBUF
+xctl VDD VSS PD BOOST CORE SAMPLE pda pdb cpda cpdb bst smp smpb roval_ctl
+xcore VDD VSS cpda cpdb pg pg roval_core
+xhold VDD VSS smp smpb pg pgh roval_hold
+xout VDD VSS pda pgh vref roval_out
+xstart VDD VSS cpdb pg vref roval_start
+xfollower VDD VSS pda pdb bst pgh vref VBUF VBUF roval_follower
 .ends roval
