@@ -63,7 +63,19 @@ def read_wrdata(path, count):
 
 def read_curve(path):
     """Columns of the model bench's curve.csv, by name."""
-    names = ("temp_c", "transistors_mv", "model_mv")
+    return read_columns(path, ("temp_c", "transistors_mv", "model_mv"))
+
+
+def read_refresh(path):
+    """Columns of the model bench's idd_refresh.csv, one row for every refresh_rows from 0 to 63."""
+    columns = read_columns(path, ("refresh_rows", "plain_ua", "retention_ua"))
+    if columns["refresh_rows"] != list(range(64)):
+        raise DataError(f"{path}: refresh_rows does not run from 0 to 63")
+    return columns
+
+
+def read_columns(path, names):
+    """Named columns of a CSV file, every one of them in every row."""
     reader = csv.DictReader(read_text(path).splitlines())
     missing = [name for name in names if name not in (reader.fieldnames or [])]
     if missing:
@@ -72,8 +84,9 @@ def read_curve(path):
     for line_number, row in enumerate(reader, 2):
         for name in names:
             columns[name].append(number(row[name], f"{path}:{line_number}"))
-    if len(columns["temp_c"]) < 2:
-        raise DataError(f"{path}: {len(columns['temp_c'])} rows, too few to draw")
+    rows = len(columns[names[0]])
+    if rows < 2:
+        raise DataError(f"{path}: {rows} rows, too few to draw")
     return columns
 
 
@@ -116,6 +129,30 @@ def first_rise(time, values, level):
         if values[index - 1] < level <= values[index]:
             share = (level - values[index - 1]) / (values[index] - values[index - 1])
             return time[index - 1] + share * (time[index] - time[index - 1])
+    return None
+
+
+def crossings(time, values, level, rising):
+    """Every time where values pass through level in one direction, interpolated."""
+    found = []
+    for index in range(1, len(values)):
+        before, after = values[index - 1], values[index]
+        if (before < level <= after) if rising else (before > level >= after):
+            share = (level - before) / (after - before)
+            found.append(time[index - 1] + share * (time[index] - time[index - 1]))
+    return found
+
+
+def hold_row(time, pd, core, level):
+    """Release and power-down of the first whole row in which CORE stays low, or None."""
+    downs = crossings(time, pd, level, True)
+    for release in crossings(time, pd, level, False):
+        down = next((value for value in downs if value > release), None)
+        if down is None:
+            return None
+        inside = [value for moment, value in zip(time, core) if release <= moment <= down]
+        if inside and max(inside) < level:
+            return release, down
     return None
 
 
@@ -163,20 +200,43 @@ def gather(run):
 
     samples = read_samples(spec / "offset", SAMPLES)
 
-    return {"curves": curves, "wake": wake, "loops": loops, "samples": samples, "supply": supply_curves(spec / "model")}
+    defaults = roval.parse_arguments([])
+    refresh = read_refresh(spec / "model" / "typ" / "idd_refresh.csv")
+    refresh.update(period_us=defaults.period_us, active_us=defaults.active_us, wake_cycles=defaults.wake_cycles)
+
+    return {"curves": curves, "wake": wake, "loops": loops, "samples": samples, "supply": supply_curves(spec / "model"),
+            "refresh": refresh, "hold": hold_trace(spec / "retention" / "typ" / "retention.dat")}
 
 
 def supply_curves(folder):
-    """Mean supply current against row period at every corner, from the model's frame-current equation."""
+    """Mean supply current against row period at every corner, from the model's plain-mode equation."""
     defaults = roval.parse_arguments([])
-    keys = ("supply_boost_a", "supply_normal_a", "boost_decay_s", "start_charge_c", "supply_pd_a")
+    keys = ("idd_plain_a", "boost_plain_a", "decay_plain_s", "start_plain_c", "supply_pd_a")
     periods_us = [10 * 20 ** (index / 99) for index in range(100)]
     curves = {"active_us": defaults.active_us, "wake_cycles": defaults.wake_cycles, "period_us": periods_us}
     for corner in CORNERS:
         data = read_parameters(folder / corner / "model.json", keys)
-        curves[corner] = [1e6 * roval.frame_current(data, defaults.wake_cycles, 1e-6 * defaults.active_us, 1e-6 * period)
-                          for period in periods_us]
+        curves[corner] = [1e6 * roval.mean_current(data, False, 0, defaults.wake_cycles, 1e-6 * defaults.active_us,
+                                                   1e-6 * period) for period in periods_us]
     return curves
+
+
+def hold_trace(path):
+    """The first hold row of the retention bench, with 0.5 us of power-down on either side."""
+    time, (pd, core, sample, ready, vbuf, supply) = read_wrdata(path, 6)
+    row = hold_row(time, pd, core, VDD / 2)
+    if row is None:
+        raise DataError(f"{path}: no whole row with CORE low")
+    release, down = row
+    ready_at = next((value for value in crossings(time, ready, VDD / 2, True) if release < value < down), None)
+    if ready_at is None:
+        raise DataError(f"{path}: READY never rises in the hold row")
+    keep = [index for index, moment in enumerate(time) if release - 0.5e-6 <= moment <= down + 0.5e-6]
+    trace = {"release": release, "ready_at": ready_at, "time": [time[index] - release for index in keep]}
+    for name, values in (("pd", pd), ("core", core), ("sample", sample), ("ready", ready), ("vbuf", vbuf)):
+        trace[name] = [values[index] for index in keep]
+    trace["supply"] = [-supply[index] for index in keep]  # i(vdd) flows into the source
+    return trace
 
 
 # PLOTS
@@ -277,6 +337,50 @@ def plot_supply(pyplot, supply):
     return figure
 
 
+def plot_refresh(pyplot, refresh):
+    figure, axes = pyplot.subplots(figsize=SIZE, layout="constrained")
+    axes.plot(refresh["refresh_rows"], refresh["plain_ua"], color="tab:blue", label="plain")
+    axes.plot(refresh["refresh_rows"], refresh["retention_ua"], color="tab:orange", label="retention")
+    axes.set_xlim(0, 63)
+    axes.set_ylim(0, 1.1 * max(refresh["plain_ua"] + refresh["retention_ua"]))
+    axes.set_xlabel("refresh_rows")
+    axes.set_ylabel("Mean supply current (uA)")
+    axes.set_title(f"Supply current at typ, {refresh['period_us']:g} us rows, {refresh['active_us']:g} us active, "
+                   f"{refresh['wake_cycles']} wake cycles", fontsize="medium")
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize="small")
+    return figure
+
+
+def plot_hold(pyplot, hold):
+    figure, (logic, analog, current) = pyplot.subplots(3, 1, sharex=True, figsize=(6.4, 5.0), layout="constrained",
+                                                       gridspec_kw={"height_ratios": [1.3, 1.5, 1]})
+    time_us = [1e6 * value for value in hold["time"]]
+    ready_us = 1e6 * (hold["ready_at"] - hold["release"])
+
+    # Logic traces are stacked one above the other, each scaled to the supply.
+    names = ("PD", "CORE", "SAMPLE", "READY")
+    for offset, name in enumerate(reversed(names)):
+        logic.plot(time_us, [offset * 1.5 + value / VDD for value in hold[name.lower()]], color="black", linewidth=1)
+    logic.set_yticks([offset * 1.5 + 0.5 for offset in range(len(names))], list(reversed(names)))
+    logic.set_ylim(-0.3, 1.5 * len(names) - 0.2)
+    logic.tick_params(axis="y", length=0)
+    logic.set_title("Hold row at typ, 10 pF")
+
+    analog.plot(time_us, [1e3 * value for value in hold["vbuf"]], color="tab:blue")
+    analog.set_ylabel("VBUF (mV)")
+    current.plot(time_us, [1e6 * value for value in hold["supply"]], color="tab:purple")
+    current.set_ylabel("IDD (uA)")
+    current.set_xlabel("Time from release (us)")
+    for axes in (logic, analog, current):
+        axes.axvline(ready_us, color="tab:red", linestyle="--", linewidth=1)
+    for axes in (analog, current):
+        axes.grid(alpha=0.3)
+    analog.plot([], [], color="tab:red", linestyle="--", linewidth=1, label=f"READY rises, {ready_us:.2f} us")
+    analog.legend(fontsize="small", loc="lower right")
+    return figure
+
+
 def draw(data, output):
     import matplotlib
 
@@ -290,6 +394,8 @@ def draw(data, output):
         ("follower_loop.png", plot_loop, data["loops"]),
         ("vbuf_hist.png", plot_histogram, data["samples"]),
         ("idd_period.png", plot_supply, data["supply"]),
+        ("idd_refresh.png", plot_refresh, data["refresh"]),
+        ("hold_row.png", plot_hold, data["hold"]),
     )
     for name, plot, series in plots:
         figure = plot(pyplot, series)

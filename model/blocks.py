@@ -18,10 +18,26 @@ MATCHED = [
     ("core_load", "sky130_fd_pr__pfet_01v8_lvt", "p", 4, 8, 1e-6),
     ("mirror_unit", "sky130_fd_pr__pfet_01v8", "p", 4, 4, 1e-6),
     ("diode", "sky130_fd_pr__nfet_01v8", "n", 2, 9, 1e-6),
-    ("follower_pair", "sky130_fd_pr__nfet_01v8_lvt", "n", 24, 4, 3.75e-6),
-    ("follower_load", "sky130_fd_pr__pfet_01v8_lvt", "p", 6, 4, 3.75e-6),
+    ("follower_pair", "sky130_fd_pr__nfet_01v8_lvt", "n", 24, 4, 3.5e-6),
+    ("follower_load", "sky130_fd_pr__pfet_01v8_lvt", "p", 6, 4, 3.5e-6),
 ]
 
+
+# RELEASE ROWS
+# name, kind, BOOST high after the release, in the order that the release bench runs them
+RELEASE_ROWS = (
+    ("first", "plain", True),
+    ("plain_settled", "plain", False),
+    ("plain", "plain", True),
+    ("hold_settled", "hold", False),
+    ("hold", "hold", True),
+)
+FIRST_RELEASE_S = 1e-6
+ROW_ACTIVE_S = 8e-6  # release to power-down
+ROW_DOWN_S = 1e-6  # power-down between rows
+FINAL_DOWN_S = 6e-6  # power-down after the last row, long enough to settle
+RELEASE_BOOST_S = 41.5 * 50e-9  # wake_cycles = 40 at the mean clock phase
+EDGE_S = 2e-9
 
 # The sign-off runs use these settings, so the model's curve sees the same device cards.
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
@@ -73,6 +89,64 @@ def mismatch_header(header):
     if ".param MC_MM_SWITCH=0" not in text:
         raise BenchError(f"{header} has no mismatch switch to turn on")
     return text.replace(".param MC_MM_SWITCH=0", ".param MC_MM_SWITCH=1")
+
+
+def release_schedule():
+    """Release, BOOST's fall, power-down and the end of the power-down after it, of every row of
+    the release bench."""
+    rows = []
+    for index, (name, kind, boosted) in enumerate(RELEASE_ROWS):
+        release = FIRST_RELEASE_S + index * (ROW_ACTIVE_S + ROW_DOWN_S)
+        rows.append({"name": name, "kind": kind, "release": release, "down": release + ROW_ACTIVE_S,
+                     "end": release + ROW_ACTIVE_S + ROW_DOWN_S,
+                     "boost": release + RELEASE_BOOST_S if boosted else release})
+    return rows
+
+
+def pwl(rows, pin):
+    """PWL points of pd, boost or mode (CORE and SAMPLE together) over the rows, each edge EDGE_S long.
+    PD and BOOST are high in power-down. The mode changes halfway through the power-down before a row
+    of the other kind, as the sequencer changes it."""
+    high, low = "{vdd}", "0"
+    changes = []
+    kind = "plain"
+    for row in rows:
+        if pin == "pd":
+            changes += [(row["release"], low), (row["down"], high)]
+        elif pin == "boost":
+            changes += [(row["boost"], low), (row["down"], high)]
+        elif pin == "mode":
+            if row["kind"] != kind:
+                changes.append((row["release"] - ROW_DOWN_S / 2, high if row["kind"] == "plain" else low))
+                kind = row["kind"]
+        else:
+            raise BenchError(f"no PWL for pin {pin}")
+    level = high
+    points = [f"0 {level}"]
+    for time, new_level in changes:
+        points.append(f"{time:.6g} {level} {time + EDGE_S:.6g} {new_level}")
+        level = new_level
+    return " ".join(points)
+
+
+def build_sequencer(folder, source=ROOT / "rtl" / "roval_seq.sv"):
+    """Compile the sequencer's RTL into the run folder. A planted fault patches rtl/ in a copy of the
+    project, so the copy's own RTL must be the one simulated, never build/rtl."""
+    target = Path(folder) / "roval_seq.vvp"
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(target), str(source)],
+                            capture_output=True, text=True, timeout=300)
+    (Path(folder) / "iverilog.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or not target.is_file():
+        raise BenchError(f"iverilog failed on {source}; see {folder}/iverilog.log")
+    return target
+
+
+def harness(text, vvp):
+    """The text of benches/sequencer.inc with d_cosim pointed at the run folder's own build of the RTL."""
+    built = "$ROOT/build/rtl/roval_seq.vvp"
+    if text.count(built) != 1:
+        raise BenchError(f"benches/sequencer.inc names {built} {text.count(built)} times, not once")
+    return text.replace(built, "./" + Path(vvp).name)
 
 
 # RUNS
@@ -205,11 +279,32 @@ def simulate(header, netlist, folder):
     for mode, level in (("normal", "0"), ("boost", "{vdd}")):
         log = run_deck(f"follower_{mode}", deck("follower", BOOST=level), folder)
         blocks[f"follower_offset_{mode}_v"] = printed(log, "offset_mv") / 1000
-        blocks[f"supply_{mode}_a"] = printed(log, "supply_ua") * 1e-6
         blocks[f"follower_f3db_{mode}_hz"] = printed(log, "f3db")
         blocks[f"follower_slew_{mode}_v_per_s"] = printed(log, "slew_v_per_us") * 1e6
 
-    run_deck("release", deck("release"), folder)
+    schedule = release_schedule()
+    fields = {"PD_PWL": pwl(schedule, "pd"), "BOOST_PWL": pwl(schedule, "boost"), "MODE_PWL": pwl(schedule, "mode"),
+              "STOP": f"{schedule[-1]['down'] + FINAL_DOWN_S:.4g}"}
+    run_deck("release", deck("release", **fields), folder)
     release = table(folder / "release.dat", 3)
-    blocks["release_t"], blocks["release_vref"], blocks["release_vbuf"], blocks["release_supply"] = release.T
+    blocks["rows_t"], blocks["rows_vref"], blocks["rows_vbuf"], blocks["rows_supply"] = release.T
+    blocks["rows"] = schedule
+
+    log = run_deck("hold", deck("hold"), folder)
+    for name in ("row_a", "down_a", "row_f", "down_f", "gain"):
+        blocks[f"hold_{name}"] = printed(log, f"hold_{name}")
+
+    vvp = build_sequencer(folder)
+    (folder / "sequencer.inc").write_text(harness((ROOT / "benches" / "sequencer.inc").read_text(), vvp))
+    log = run_deck("sequencer", deck("sequencer", HARNESS=folder / "sequencer.inc"), folder)
+    check_refresh_period(log)
+    blocks["sequencer_idd_a"] = printed(log, "idd_mean_ua") * 1e-6
     return blocks
+
+
+def check_refresh_period(log):
+    """The sequencer bench's three rows must be a refresh row and two hold rows, read from CORE's
+    level in the middle of each row as a share of the supply."""
+    levels = [printed(log, f"core_row{index}") for index in (1, 2, 3)]
+    if any(abs(level - expected) > 0.05 for level, expected in zip(levels, (1, 0, 0))):
+        raise BenchError(f"CORE in the sequencer bench's rows was {levels}, not a refresh row and two hold rows")

@@ -12,9 +12,16 @@ import blocks as benches
 
 CLOCK_S = 50e-9  # 20 MHz sequencer clock
 SETTLE_CYCLES = 8  # READY after BOOST falls
+WINDOW_CYCLES = 60  # refresh window, SAMPLE falls on edge 2 + 60
+AGE_LIMIT_S = 1e-3  # hold age at which the sequencer refreshes, 20000 cycles
+RETENTION_ROWS = 15  # refresh_rows of the retention figure at the datasheet's timing
 SIGNAL_MV = 7.0  # wake and READY error limit
 MIRROR_RATIO = 8  # 8:1 mirror, and 8 pnp around the unit
 PNP_COUNT = 8
+
+# The pattern of model/benches/sequencer.sp, as refresh_rows, wake_cycles, active and period.
+# It runs the first refresh period after a reset.
+SEQUENCER_PATTERN = (2, 40, 6e-6, 7e-6)
 
 
 # INTERPOLATION
@@ -54,7 +61,7 @@ class Blocks:
         return self._at(temp, self.data["diode_vgs"], self.data["diode_ln_current"], np.log(current))
 
     def copy_ratio(self, copy_drain, unit_drain, temp):
-        """Output copy's current at its drain over the 1x unit's at its own (finding R5)."""
+        """Output copy's current at VREF, through its drain switch, over the 1x unit's at its own drain (finding R5)."""
         copy = self._at(temp, self.data["copy_a"], self.data["drain_v"], copy_drain)
         unit = self._at(temp, self.data["unit_a"], self.data["drain_v"], unit_drain)
         return copy / unit
@@ -189,23 +196,95 @@ class Wake:
         return final, ready_error, settle
 
 
-# FRAMES
+# SUPPLY CURRENT
 
-def frame_current(data, wake_cycles, active_s, period_s):
-    """Mean supply current of one row: start-up charge, boosted, fading and settled current, then leakage."""
-    boost_s = (1.5 + wake_cycles) * CLOCK_S
-    boosted, settled, decay = data["supply_boost_a"], data["supply_normal_a"], data["boost_decay_s"]
-    after = active_s - boost_s
-    charge = (data["start_charge_c"] + boosted * boost_s + settled * after
-              + (boosted - settled) * decay * (1 - math.exp(-after / decay))
-              + data["supply_pd_a"] * (period_s - active_s))
-    return charge / period_s
+def boost_time(wake_cycles):
+    """Release to BOOST's fall at the mean clock phase: BOOST falls on edge 2 + wake_cycles."""
+    if wake_cycles != int(wake_cycles) or not 0 <= wake_cycles <= 63:
+        raise ValueError("wake_cycles is a 6-bit value")
+    return (1.5 + wake_cycles) * CLOCK_S
+
+
+def wake_charge(states, kind, wake_cycles, active_s):
+    """Charge that a wake adds to a plain or hold row over its settled current: the start, the
+    boost for wake_cycles cycles, its fade until power-down, and the parking after it."""
+    boost_s = boost_time(wake_cycles)
+    if active_s < boost_s:
+        raise ValueError("the row powers down before BOOST falls")
+    decay = states[f"decay_{kind}_s"]
+    fade = decay * -math.expm1(-(active_s - boost_s) / decay)
+    return states[f"start_{kind}_c"] + states[f"boost_{kind}_a"] * (boost_s + fade)
+
+
+def row_charge(states, kind, wake_cycles, active_s, period_s):
+    """Charge of one row and the power-down after it."""
+    if not 0 < active_s < period_s:
+        raise ValueError("a row needs an active time shorter than its period")
+    return (states[f"idd_{kind}_a"] * active_s + wake_charge(states, kind, wake_cycles, active_s)
+            + states["supply_pd_a"] * (period_s - active_s))
+
+
+def hold_rows(refresh_rows, period_s):
+    """Hold rows after each refresh row: refresh_rows, or fewer where the age limit comes first.
+    The age runs from the window's close, and the nth row after the refresh is released n periods
+    after it."""
+    if refresh_rows != int(refresh_rows) or not 0 <= refresh_rows <= 63:
+        raise ValueError("refresh_rows is a 6-bit value")
+    close_s = (1.5 + WINDOW_CYCLES) * CLOCK_S
+    rows = 0
+    while rows < refresh_rows and (rows + 1) * period_s < close_s + AGE_LIMIT_S:
+        rows += 1
+    return rows
+
+
+def mean_current(states, retain, refresh_rows, wake_cycles, active_s, period_s):
+    """Mean supply current over one refresh period. In retention mode that is a refresh row, which
+    draws as a plain row does, and its hold rows. In plain mode every row is a plain row."""
+    plain = row_charge(states, "plain", wake_cycles, active_s, period_s)
+    if not retain:
+        return plain / period_s
+    if active_s <= (2 + WINDOW_CYCLES) * CLOCK_S:
+        raise ValueError("a power-down inside the refresh window aborts every refresh")
+    holds = hold_rows(refresh_rows, period_s)
+    hold = row_charge(states, "hold", wake_cycles, active_s, period_s)
+    return (plain + holds * hold) / ((1 + holds) * period_s)
+
+
+def after_reset(states):
+    """The states of the first refresh period after a reset, whose refresh row starts from PGH as the
+    initial solve left it."""
+    return {**states, "start_plain_c": states["start_first_c"]}
+
+
+def error_pct(model, transistors):
+    if not (math.isfinite(model) and math.isfinite(transistors)) or transistors <= 0:
+        raise ValueError(f"no error against {transistors!r}")
+    return 100 * abs(model - transistors) / transistors
+
+
+# HOLD
+
+def hold_drift(states):
+    """PGH's drift in V/s with the switch open, from the leakage into the held node over its
+    capacitance, in whichever of a hold row and power-down moves it faster."""
+    rates = []
+    for state in ("row", "down"):
+        capacitance = states[f"hold_{state}_f"]
+        if not capacitance > 0:
+            raise ValueError(f"the held node's capacitance in the {state} state is {capacitance!r}")
+        rates.append(states[f"hold_{state}_a"] / capacitance)
+    return max(rates, key=abs)
+
+
+def hold_error(drift, gain, age_s):
+    """PGH's droop and VBUF's error after age_s of hold."""
+    pgh = drift * np.asarray(age_s, dtype=float)
+    return pgh, gain * pgh
 
 
 def frames(model, data, temp, wake_cycles, active_s, period_s, count, seed):
     """Duty-cycled rows of dice drawn from the mismatch sigmas, each released at a random clock phase."""
-    if not 0 <= wake_cycles <= 63:
-        raise ValueError("wake_cycles is a 6-bit value")
+    boost_time(wake_cycles)
     generator = np.random.default_rng(seed)
     errors = draw(sigmas(data["matched"]), count, generator)
     core_final = vref(model, temp, errors["core_offset_v"], errors["ratio"], errors["copy"], errors["diode_v"])
@@ -224,46 +303,86 @@ def frames(model, data, temp, wake_cycles, active_s, period_s, count, seed):
         "ready_err_max_mv": 1000 * float(ready_error.max()),
         "ready_err_mean_mv": 1000 * float(ready_error.mean()),
         "settle_max_us": 1e6 * float(settle.max()),
-        "idd_mean_ua": 1e6 * frame_current(data, wake_cycles, active_s, period_s),
+        "idd_mean_ua": 1e6 * mean_current(data, False, 0, wake_cycles, active_s, period_s),
     }
 
 
 # FITS FROM THE RELEASE BENCH
 
-RELEASE_AT_S = 1e-6  # PD falls in the release bench
-BOOST_AT_S = 3.2e-6  # BOOST falls in the release bench
+SETTLED_S = 1e-6  # the end of a row or of the last power-down, taken as settled
+BOOSTED_S = 0.3e-6  # before BOOST falls, taken as the boosted level
+GUARD_S = 10e-9  # kept clear of the edge that ends a level
+DECAY_FIT_S = (0.8e-6, 3.8e-6)  # after BOOST falls, once the sink has taken over
 
 
 def release_figures(data):
-    """Levels, start-up charge and the boost current's decay, read from the release bench."""
-    time, core, supply = (np.asarray(data[key]) for key in ("release_t", "release_vref", "release_supply"))
-    if time[-1] < BOOST_AT_S + 6e-6:
-        raise ValueError("the release bench ends before the boost current has decayed")
+    """The first row's VREF for the wake, the power-down current, and each row kind's settled
+    current, boost current, boost decay and start charge, read from the release bench."""
+    time, core, supply = (np.asarray(data[key]) for key in ("rows_t", "rows_vref", "rows_supply"))
+    rows = {row["name"]: row for row in data["rows"]}
+    for name, kind, boosted in benches.RELEASE_ROWS:
+        row = rows.get(name)
+        if row is None or row["kind"] != kind or (row["boost"] > row["release"]) != boosted:
+            raise ValueError(f"the release bench has no {kind} row {name} with BOOST {'high' if boosted else 'low'}")
 
-    def mean(start, stop, values):
+    def span(start, stop):
         keep = (time >= start) & (time <= stop)
         if keep.sum() < 3:
-            raise ValueError(f"too few release points between {start} and {stop}")
-        return float(np.mean(values[keep]))
+            raise ValueError(f"too few release points between {start:.4g} and {stop:.4g} s")
+        return keep
 
+    def mean(start, stop, values):
+        keep = span(start, stop)
+        return float(np.trapezoid(values[keep], time[keep]) / (time[keep][-1] - time[keep][0]))
+
+    def charge(start, stop, values):
+        keep = span(start, stop)
+        return float(np.trapezoid(values[keep], time[keep]))
+
+    def start_charge(row, kind):
+        """What the row and its power-down take beyond the settled currents, the boost and its fade."""
+        active = row["down"] - row["release"]
+        boost_s = row["boost"] - row["release"]
+        decay, boost = found[f"decay_{kind}_s"], found[f"boost_{kind}_a"]
+        extra = (charge(row["release"], row["down"], supply - found[f"idd_{kind}_a"])
+                 + charge(row["down"], row["end"], supply - found["supply_pd_a"]))
+        return extra - boost * (boost_s + decay * -math.expm1(-(active - boost_s) / decay))
+
+    first = rows["first"]
+    keep = time <= first["down"]
     found = {
-        "release_at_s": RELEASE_AT_S,
-        "boost_at_s": BOOST_AT_S,
-        "supply_pd_a": mean(0.5e-6, RELEASE_AT_S, supply),
-        "release_vref_final": mean(time[-1] - 0.5e-6, time[-1], core),
+        "release_t": time[keep],
+        "release_vref": core[keep],
+        "release_at_s": first["release"],
+        "boost_at_s": first["boost"],
+        "release_vref_final": mean(first["down"] - 0.5e-6, first["down"] - GUARD_S, core),
+        "supply_pd_a": mean(time[-1] - SETTLED_S, time[-1], supply),
     }
-    early = (time >= RELEASE_AT_S) & (time <= BOOST_AT_S)
-    found["start_charge_c"] = float(np.trapezoid(supply[early] - data["supply_boost_a"], time[early]))
+    if found["boost_at_s"] + DECAY_FIT_S[1] > first["down"]:
+        raise ValueError("the first row powers down before the boost current has decayed")
 
-    # The excess over the settled current falls as exp(-t / decay) once the sink has taken over.
-    excess = supply - mean(time[-1] - 0.5e-6, time[-1], supply)
-    window = (time >= BOOST_AT_S + 0.8e-6) & (time <= BOOST_AT_S + 3.8e-6) & (excess > 0)
-    if window.sum() < 10:
-        raise ValueError("the boost current's decay has too few points to fit")
-    slope = np.polyfit(time[window], np.log(excess[window]), 1)[0]
-    if slope >= 0:
-        raise ValueError("the boost current does not decay after BOOST falls")
-    found["boost_decay_s"] = -1 / slope
+    for kind in ("plain", "hold"):
+        settled_row, row = rows[f"{kind}_settled"], rows[kind]
+        settled = mean(settled_row["down"] - SETTLED_S, settled_row["down"] - GUARD_S, supply)
+        excess = supply - settled
+        boost = mean(row["boost"] - BOOSTED_S, row["boost"] - GUARD_S, excess)
+
+        # The excess over the settled current falls as exp(-t / decay) after BOOST falls.
+        window = span(row["boost"] + DECAY_FIT_S[0], row["boost"] + DECAY_FIT_S[1])
+        if window.sum() < 10 or np.any(excess[window] <= 0):
+            raise ValueError(f"the {kind} row's boost current has no decay to fit")
+        slope = np.polyfit(time[window], np.log(excess[window]), 1)[0]
+        if slope >= 0:
+            raise ValueError(f"the {kind} row's boost current does not decay after BOOST falls")
+        decay = -1 / slope
+
+        found.update({f"idd_{kind}_a": settled, f"boost_{kind}_a": boost, f"decay_{kind}_s": decay})
+        found[f"start_{kind}_c"] = start_charge(row, kind)
+
+    # The first row starts from PGH as the initial solve left it, as the first row after a reset
+    # does, rather than from a held sample.
+    found["start_first_c"] = start_charge(first, "plain")
+    found["boost_decay_s"] = found["decay_plain_s"]
     return found
 
 
@@ -300,8 +419,31 @@ def main(argv=None):
         for row in zip(model.temps, 1000 * data["macro_vref"], 1000 * predicted):
             writer.writerow([f"{value:.4f}" for value in row])
 
-    run = frames(model, data, temp, arguments.wake_cycles, 1e-6 * arguments.active_us,
-                 1e-6 * arguments.period_us, arguments.frames, seed)
+    wake_cycles, active_s, period_s = arguments.wake_cycles, 1e-6 * arguments.active_us, 1e-6 * arguments.period_us
+    run = frames(model, data, temp, wake_cycles, active_s, period_s, arguments.frames, seed)
+
+    # SUPPLY CURRENT AGAINST REFRESH_ROWS
+    with open(folder / "idd_refresh.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["refresh_rows", "plain_ua", "retention_ua"])
+        for rows in range(64):
+            currents = [1e6 * mean_current(data, retain, rows, wake_cycles, active_s, period_s) for retain in (False, True)]
+            writer.writerow([rows] + [f"{value:.4f}" for value in currents])
+    retention = {
+        "model": mean_current(after_reset(data), True, *SEQUENCER_PATTERN),
+        "transistors": data["sequencer_idd_a"],
+    }
+
+    # HOLD ERROR AGAINST AGE
+    drift = hold_drift(data)
+    ages = np.linspace(0.0, AGE_LIMIT_S, 11)
+    pgh, vbuf = hold_error(drift, data["hold_gain"], ages)
+    with open(folder / "hold_error.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["age_us", "pgh_mv", "vbuf_mv"])
+        for age_us, pgh_mv, vbuf_mv in zip(1e6 * ages, 1000 * pgh + 0.0, 1000 * vbuf + 0.0):
+            writer.writerow([f"{age_us:.0f}", f"{pgh_mv:.6f}", f"{vbuf_mv:.6f}"])
+
     parameters = {key: value for key, value in data.items() if np.isscalar(value)}
     parameters["sigmas"] = sigmas(data["matched"])
     parameters["temp_c"] = temp
@@ -313,6 +455,19 @@ def main(argv=None):
         print(f"{name} = {value:.4f}")
     # An estimate from .noise of the settled macro, 1 kHz to 10 MHz. The run is clocked, which .noise can't see.
     print(f"vbuf_noise_uv = {data['vbuf_noise_uv']:.2f}")
+
+    print(f"idd_plain_ua = {1e6 * data['idd_plain_a']:.4f}")
+    print(f"idd_hold_ua = {1e6 * data['idd_hold_a']:.4f}")
+    print(f"idd_pd_na = {1e9 * data['supply_pd_a']:.4f}")
+    for kind in ("plain", "hold"):
+        print(f"wake_charge_{kind}_pc = {1e12 * wake_charge(data, kind, wake_cycles, active_s):.4f}")
+    print(f"idd_mean_retention_ua = {1e6 * mean_current(data, True, RETENTION_ROWS, wake_cycles, active_s, period_s):.4f}")
+    print(f"retention_idd_model_ua = {1e6 * retention['model']:.4f}")
+    print(f"retention_idd_transistors_ua = {1e6 * retention['transistors']:.4f}")
+    print(f"retention_current_err_pct = {error_pct(retention['model'], retention['transistors']):.4f}")
+    print(f"hold_drift_mv_per_ms = {drift:.4g}")
+    print(f"hold_gain = {data['hold_gain']:.4f}")
+    print(f"hold_droop_mv = {1000 * abs(hold_error(drift, data['hold_gain'], AGE_LIMIT_S)[1]):.4g}")
 
 
 if __name__ == "__main__":

@@ -167,44 +167,274 @@ class WakeResponse(unittest.TestCase):
         self.assertAlmostEqual(ready_error[0] * 1000, 2 * math.exp(-0.4), delta=0.05)
 
 
-class Frames(unittest.TestCase):
+# STATES
+# Row kinds with unequal settled currents, boosts, decays and start charges, so that a swapped kind
+# or a lost term shows.
 
-    def test_frame_current(self):
-        data = {"supply_boost_a": 60e-6, "supply_normal_a": 30e-6, "boost_decay_s": 1e-6,
-                "start_charge_c": 10e-12, "supply_pd_a": 1e-9}
-        boost = 41.5 * 50e-9
-        after = 8e-6 - boost
-        expected = (10e-12 + 60e-6 * boost + 30e-6 * after + 30e-6 * 1e-6 * (1 - math.exp(-after / 1e-6))
-                    + 1e-9 * 12e-6) / 20e-6
-        self.assertAlmostEqual(roval.frame_current(data, 40, 8e-6, 20e-6) / expected, 1.0, places=9)
-        self.assertLess(roval.frame_current(data, 40, 8e-6, 40e-6), roval.frame_current(data, 40, 8e-6, 20e-6))
+def states():
+    return {
+        "idd_plain_a": 30e-6, "boost_plain_a": 20e-6, "decay_plain_s": 1e-6, "start_plain_c": 10e-12,
+        "idd_hold_a": 10e-6, "boost_hold_a": 25e-6, "decay_hold_s": 2e-6, "start_hold_c": 4e-12,
+        "start_first_c": 7e-12, "supply_pd_a": 1e-9,
+    }
 
-    def test_wake_cycles_is_six_bits(self):
+
+def wake_expected(start, boost, decay, active):
+    boost_s = 41.5 * 50e-9
+    return start + boost * (boost_s + decay * (1 - math.exp(-(active - boost_s) / decay)))
+
+
+class SupplyCurrent(unittest.TestCase):
+
+    def test_boost_time(self):
+        self.assertAlmostEqual(roval.boost_time(40), 41.5 * 50e-9)
+        self.assertAlmostEqual(roval.boost_time(0), 1.5 * 50e-9)
+        for bad in (64, -1, 2.5):
+            with self.subTest(bad), self.assertRaises(ValueError):
+                roval.boost_time(bad)
+
+    def test_wake_charge_of_each_kind(self):
+        found = states()
+        self.assertAlmostEqual(roval.wake_charge(found, "plain", 40, 8e-6) / wake_expected(10e-12, 20e-6, 1e-6, 8e-6), 1, places=12)
+        self.assertAlmostEqual(roval.wake_charge(found, "hold", 40, 8e-6) / wake_expected(4e-12, 25e-6, 2e-6, 8e-6), 1, places=12)
+        # a row cut short keeps less of the fade
+        self.assertLess(roval.wake_charge(found, "hold", 40, 4e-6), roval.wake_charge(found, "hold", 40, 8e-6))
+        with self.assertRaises(ValueError):
+            roval.wake_charge(found, "plain", 40, 2e-6)
+
+    def test_row_charge(self):
+        found = states()
+        expected = 10e-6 * 8e-6 + wake_expected(4e-12, 25e-6, 2e-6, 8e-6) + 1e-9 * 12e-6
+        self.assertAlmostEqual(roval.row_charge(found, "hold", 40, 8e-6, 20e-6) / expected, 1, places=12)
+        for period in (8e-6, 5e-6):
+            with self.subTest(period), self.assertRaises(ValueError):
+                roval.row_charge(found, "hold", 40, 8e-6, period)
+
+    def test_hold_rows_end_at_the_age_limit(self):
+        self.assertEqual(roval.hold_rows(15, 20e-6), 15)
+        self.assertEqual(roval.hold_rows(0, 20e-6), 0)
+        # rows at 20 us are released 1000 us after the refresh, 3.075 us before the hold expires, and 1020 us
+        self.assertEqual(roval.hold_rows(63, 20e-6), 50)
+        self.assertEqual(roval.hold_rows(63, 7e-6), 63)
+        self.assertEqual(roval.hold_rows(2, 600e-6), 1)
+        for bad in (64, -1, 1.5):
+            with self.subTest(bad), self.assertRaises(ValueError):
+                roval.hold_rows(bad, 20e-6)
+
+    def test_mean_current_in_each_mode(self):
+        found = states()
+        plain = roval.row_charge(found, "plain", 40, 8e-6, 20e-6)
+        hold = roval.row_charge(found, "hold", 40, 8e-6, 20e-6)
+        self.assertAlmostEqual(roval.mean_current(found, False, 15, 40, 8e-6, 20e-6) / (plain / 20e-6), 1, places=12)
+        self.assertAlmostEqual(roval.mean_current(found, True, 3, 40, 8e-6, 20e-6) / ((plain + 3 * hold) / 80e-6), 1, places=12)
+        # with refresh_rows = 0 every row refreshes, which draws as plain mode does
+        self.assertAlmostEqual(roval.mean_current(found, True, 0, 40, 8e-6, 20e-6), plain / 20e-6)
+        # past the age limit the extra rows refresh
+        self.assertAlmostEqual(roval.mean_current(found, True, 63, 40, 8e-6, 20e-6) / ((plain + 50 * hold) / (51 * 20e-6)), 1, places=12)
+
+    def test_power_down_inside_the_window_fails(self):
+        found = states()
+        self.assertGreater(roval.mean_current(found, False, 2, 40, 3e-6, 20e-6), 0)
+        with self.assertRaises(ValueError):
+            roval.mean_current(found, True, 2, 40, 3e-6, 20e-6)
+
+    def test_first_period_after_reset(self):
+        found = states()
+        first = roval.after_reset(found)
+        self.assertEqual(first["start_plain_c"], 7e-12)
+        self.assertEqual(first["start_hold_c"], 4e-12)
+        self.assertEqual(found["start_plain_c"], 10e-12)
+        difference = roval.mean_current(found, True, 2, 40, 6e-6, 7e-6) - roval.mean_current(first, True, 2, 40, 6e-6, 7e-6)
+        self.assertAlmostEqual(difference / (3e-12 / 21e-6), 1, places=9)
+
+    def test_error_pct(self):
+        self.assertAlmostEqual(roval.error_pct(30.6e-6, 30e-6), 2.0)
+        self.assertAlmostEqual(roval.error_pct(29.4e-6, 30e-6), 2.0)
+        for bad in (0.0, -1e-6, float("nan")):
+            with self.subTest(bad), self.assertRaises(ValueError):
+                roval.error_pct(30e-6, bad)
+        with self.assertRaises(ValueError):
+            roval.error_pct(float("nan"), 30e-6)
+
+    def test_frames_check_wake_cycles(self):
         with self.assertRaises(ValueError):
             roval.frames(None, {}, 27.0, 64, 8e-6, 20e-6, 10, 1)
 
 
+class HoldError(unittest.TestCase):
+
+    def leakage(self, row_a, row_f, down_a, down_f):
+        return {"hold_row_a": row_a, "hold_row_f": row_f, "hold_down_a": down_a, "hold_down_f": down_f}
+
+    def test_faster_state_is_taken_with_its_sign(self):
+        # -2 fA on 2 pF is -1 mV/ms, 6 fA on 3 pF is +2 mV/ms
+        self.assertAlmostEqual(roval.hold_drift(self.leakage(-2e-15, 2e-12, 6e-15, 3e-12)), 2e-3)
+        self.assertAlmostEqual(roval.hold_drift(self.leakage(6e-15, 3e-12, -2e-15, 2e-12)), 2e-3)
+        self.assertAlmostEqual(roval.hold_drift(self.leakage(-9e-15, 3e-12, 2e-15, 2e-12)), -3e-3)
+        self.assertAlmostEqual(roval.hold_drift(self.leakage(2e-15, 2e-12, -9e-15, 3e-12)), -3e-3)
+
+    def test_no_capacitance_fails(self):
+        for capacitance in (0.0, -3e-12, float("nan")):
+            with self.subTest(capacitance), self.assertRaises(ValueError):
+                roval.hold_drift(self.leakage(1e-15, 3e-12, 1e-15, capacitance))
+        with self.assertRaises(KeyError):
+            roval.hold_drift({"hold_row_a": 1e-15, "hold_row_f": 3e-12})
+
+    def test_error_grows_with_age_through_the_gain(self):
+        pgh, vbuf = roval.hold_error(-0.5, -0.8, [0.0, 0.5e-3, 1e-3])
+        self.assertEqual(pgh.tolist(), [0.0, -0.25e-3, -0.5e-3])
+        self.assertAlmostEqual(vbuf[1], 0.2e-3)
+        self.assertAlmostEqual(vbuf[2], 0.4e-3)
+
+
 class ReleaseFit(unittest.TestCase):
+    """Rows of the release bench's schedule with known currents. Each boosted row is boosted for
+    its BOOST time and fades after it, and every row takes a start charge in its first 0.2 us and
+    a parking charge in the 50 ns after its power-down."""
 
-    def release(self, decay):
-        time = np.arange(0.0, 12e-6, 2e-9)
-        supply = np.where(time < 1e-6, 1e-9, 60e-6)
-        fading = time >= 3.2e-6
-        supply = np.where(fading, 28e-6 + 32e-6 * np.exp(-(time - 3.2e-6) / decay), supply)
-        return {"release_t": time, "release_vref": np.where(time < 1e-6, 0.0, 0.734),
-                "release_supply": supply, "supply_boost_a": 60e-6}
+    SETTLED = {"plain": 28e-6, "hold": 11e-6}
+    BOOST = {"plain": 27e-6, "hold": 24e-6}
+    DECAY = {"plain": 1.2e-6, "hold": 1.8e-6}
+    START = {"first": 6e-12, "plain_settled": 9e-12, "plain": 9e-12, "hold_settled": 3e-12, "hold": 3e-12}
+    PARK = {"plain": 1.5e-12, "hold": 0.2e-12}
+    DOWN_A = 1e-9
 
-    def test_decay_is_recovered(self):
-        found = roval.release_figures(self.release(1.2e-6))
-        self.assertAlmostEqual(found["boost_decay_s"] / 1.2e-6, 1.0, delta=0.02)
-        self.assertAlmostEqual(found["supply_pd_a"], 1e-9)
-        self.assertAlmostEqual(found["start_charge_c"], 0.0, delta=1e-15)
+    def release(self, decays=True):
+        rows = blocks.release_schedule()
+        time = np.arange(0.0, rows[-1]["down"] + blocks.FINAL_DOWN_S + 1e-12, 1e-9)
+        supply = np.full_like(time, self.DOWN_A)
+        vref = np.zeros_like(time)
+        for row in rows:
+            kind = row["kind"]
+            active = (time >= row["release"]) & (time < row["down"])
+            supply[active] = self.SETTLED[kind]
+            vref[active] = 0.734
+            boosted = active & (time < row["boost"])
+            supply[boosted] += self.BOOST[kind]
+            fading = active & (time >= row["boost"]) & (row["boost"] > row["release"])
+            supply[fading] += self.BOOST[kind] * (np.exp(-(time[fading] - row["boost"]) / self.DECAY[kind]) if decays else 1)
+            supply[active & (time < row["release"] + 0.2e-6)] += self.START[row["name"]] / 0.2e-6
+            supply[(time >= row["down"]) & (time < row["down"] + 50e-9)] += self.PARK[kind] / 50e-9
+        return {"rows_t": time, "rows_vref": vref, "rows_supply": supply, "rows": rows}
+
+    def test_states_are_recovered(self):
+        found = roval.release_figures(self.release())
+        self.assertAlmostEqual(found["supply_pd_a"] / self.DOWN_A, 1, places=6)
+        for kind in ("plain", "hold"):
+            with self.subTest(kind):
+                self.assertAlmostEqual(found[f"idd_{kind}_a"] / self.SETTLED[kind], 1, places=6)
+                self.assertAlmostEqual(found[f"boost_{kind}_a"] / self.BOOST[kind], 1, places=6)
+                self.assertAlmostEqual(found[f"decay_{kind}_s"] / self.DECAY[kind], 1, places=3)
+                start = self.START[kind] + self.PARK[kind]
+                self.assertAlmostEqual(found[f"start_{kind}_c"] / start, 1, delta=0.01)
+        self.assertAlmostEqual(found["start_first_c"] / (self.START["first"] + self.PARK["plain"]), 1, delta=0.01)
+        self.assertAlmostEqual(found["boost_decay_s"] / self.DECAY["plain"], 1, places=3)
+        self.assertAlmostEqual(found["release_vref_final"], 0.734)
+        self.assertLessEqual(found["release_t"][-1], blocks.FIRST_RELEASE_S + blocks.ROW_ACTIVE_S)
+
+    def test_model_charge_matches_the_waveform(self):
+        # the model's wake charge of a row as long as the bench's is the charge that the bench drew
+        found = roval.release_figures(self.release())
+        for kind in ("plain", "hold"):
+            expected = self.START[kind] + self.PARK[kind] + self.BOOST[kind] * (
+                blocks.RELEASE_BOOST_S + self.DECAY[kind] * (1 - math.exp(-(8e-6 - blocks.RELEASE_BOOST_S) / self.DECAY[kind])))
+            self.assertAlmostEqual(roval.wake_charge(found, kind, 40, 8e-6) / expected, 1, delta=0.002)
 
     def test_no_decay_fails(self):
-        data = self.release(1.2e-6)
-        data["release_supply"] = np.where(data["release_t"] < 1e-6, 1e-9, 60e-6)
+        with self.assertRaises(ValueError):
+            roval.release_figures(self.release(decays=False))
+
+    def test_missing_or_swapped_rows_fail(self):
+        data = self.release()
+        data["rows"] = [row for row in data["rows"] if row["name"] != "hold_settled"]
         with self.assertRaises(ValueError):
             roval.release_figures(data)
+        data = self.release()
+        for row in data["rows"]:
+            if row["name"] == "plain_settled":
+                row["boost"] = row["release"] + 1e-6
+        with self.assertRaises(ValueError):
+            roval.release_figures(data)
+        data = self.release()
+        data["rows"][2]["kind"] = "hold"
+        with self.assertRaises(ValueError):
+            roval.release_figures(data)
+
+    def test_truncated_bench_fails(self):
+        data = self.release()
+        keep = data["rows_t"] < data["rows"][-1]["down"]
+        for key in ("rows_t", "rows_vref", "rows_supply"):
+            data[key] = data[key][keep]
+        with self.assertRaises(ValueError):
+            roval.release_figures(data)
+
+
+class ReleaseBench(unittest.TestCase):
+
+    def level(self, points, time):
+        """A PWL source's level at time, from its 'time level' pairs, with {vdd} as 1."""
+        fields = points.replace("{vdd}", "1").split()
+        times, levels = [float(value) for value in fields[::2]], [float(value) for value in fields[1::2]]
+        self.assertEqual(times, sorted(times))
+        return float(np.interp(time, times, levels))
+
+    def test_schedule(self):
+        rows = blocks.release_schedule()
+        self.assertEqual([row["name"] for row in rows], [name for name, *_ in blocks.RELEASE_ROWS])
+        for index, row in enumerate(rows):
+            self.assertAlmostEqual(row["release"], 1e-6 + 9e-6 * index)
+            self.assertAlmostEqual(row["down"], row["release"] + 8e-6)
+            self.assertAlmostEqual(row["end"], row["down"] + 1e-6)
+        self.assertAlmostEqual(rows[2]["boost"] - rows[2]["release"], 2.075e-6)
+        self.assertEqual(rows[1]["boost"], rows[1]["release"])
+
+    def test_pins_follow_the_rows(self):
+        rows = blocks.release_schedule()
+        pins = {pin: blocks.pwl(rows, pin) for pin in ("pd", "boost", "mode")}
+        plain, settled, hold = rows[2], rows[3], rows[4]
+        self.assertEqual(self.level(pins["pd"], 0.0), 1)
+        self.assertEqual(self.level(pins["pd"], plain["release"] + 5e-9), 0)
+        self.assertEqual(self.level(pins["pd"], plain["down"] + 5e-9), 1)
+        self.assertEqual(self.level(pins["boost"], plain["release"] + 1e-6), 1)
+        self.assertEqual(self.level(pins["boost"], plain["boost"] + 5e-9), 0)
+        self.assertEqual(self.level(pins["boost"], settled["release"] + 5e-9), 0)
+        self.assertEqual(self.level(pins["boost"], hold["down"] + 5e-9), 1)
+        self.assertEqual(self.level(pins["mode"], plain["down"] + 0.4e-6), 1)
+        self.assertEqual(self.level(pins["mode"], plain["down"] + 0.6e-6), 0)
+        self.assertEqual(self.level(pins["mode"], hold["down"] + 5e-6), 0)
+        with self.assertRaises(blocks.BenchError):
+            blocks.pwl(rows, "sample")
+
+    def test_harness_points_at_its_own_build(self):
+        text = 'x .model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/roval_seq.vvp"]\n'
+        self.assertIn('sim_args=["./roval_seq.vvp"]', blocks.harness(text, Path("/run/roval_seq.vvp")))
+        for bad in ('sim_args=["roval_seq.vvp"]', text + text):
+            with self.subTest(bad), self.assertRaises(blocks.BenchError):
+                blocks.harness(bad, Path("/run/roval_seq.vvp"))
+
+    def test_sequencer_is_built_in_the_run_folder(self):
+        with tempfile.TemporaryDirectory() as folder:
+            built = blocks.build_sequencer(folder)
+            self.assertEqual(built, Path(folder) / "roval_seq.vvp")
+            self.assertGreater(built.stat().st_size, 0)
+
+    def test_garbled_or_missing_rtl_fails(self):
+        for text in ("module roval_seq (input logic clk;\nendmodule\n", None):
+            with self.subTest(text), tempfile.TemporaryDirectory() as folder:
+                source = Path(folder) / "roval_seq.sv"
+                if text is not None:
+                    source.write_text(text)
+                with self.assertRaises(blocks.BenchError):
+                    blocks.build_sequencer(folder, source)
+
+    def test_refresh_period_must_be_a_refresh_and_two_holds(self):
+        blocks.check_refresh_period("core_row1 = 1.0\ncore_row2 = 2.5e-07\ncore_row3 = 2.5e-07\n")
+        for log in ("core_row1 = 1.0\ncore_row2 = 1.0\ncore_row3 = 2.5e-07\n",
+                    "core_row1 = 2.5e-07\ncore_row2 = 2.5e-07\ncore_row3 = 1.0\n",
+                    "core_row1 = 0.5\ncore_row2 = 0\ncore_row3 = 0\n",
+                    "core_row1 = 1.0\ncore_row2 = 0\n"):
+            with self.subTest(log), self.assertRaises(blocks.BenchError):
+                blocks.check_refresh_period(log)
 
 
 class BenchOutputs(unittest.TestCase):

@@ -75,6 +75,57 @@ class Readers(unittest.TestCase):
                 with self.assertRaises(plots.DataError):
                     plots.read_curve(curve)
 
+    def test_refresh_table_needs_every_row(self):
+        table = self.path.with_name("idd_refresh.csv")
+        rows = "".join(f"{rows},17.9,{17.9 - 0.1 * rows}\n" for rows in range(64))
+        table.write_text("refresh_rows,plain_ua,retention_ua\n" + rows)
+        columns = plots.read_refresh(table)
+        self.assertEqual(columns["refresh_rows"][-1], 63)
+        self.assertAlmostEqual(columns["retention_ua"][10], 16.9)
+        garbled = {
+            "no retention column": "refresh_rows,plain_ua\n" + "".join(f"{rows},17.9\n" for rows in range(64)),
+            "a row left out": "refresh_rows,plain_ua,retention_ua\n" + rows.replace("5,17.9,17.4\n", ""),
+            "rows out of order": "refresh_rows,plain_ua,retention_ua\n" + rows.replace("0,17.9,17.9\n", "") + "0,17.9,17.9\n",
+            "garbled value": "refresh_rows,plain_ua,retention_ua\n" + rows.replace("7,17.9,", "7,x,"),
+        }
+        for name, text in garbled.items():
+            with self.subTest(name):
+                table.write_text(text)
+                with self.assertRaises(plots.DataError):
+                    plots.read_refresh(table)
+
+    def retention(self, hold_core=0.0, ready_rises=True):
+        """Two rows of retention.dat at 1.8 V: a refresh row from 1 to 3 us and a row from 4 to 6 us
+        with CORE at hold_core and READY rising at 4.5 us."""
+        lines = []
+        for step in range(71):
+            time = step * 0.1e-6
+            awake = 1e-6 <= time < 3e-6 or 4e-6 <= time < 6e-6
+            pd = 0.0 if awake else 1.8
+            core = 1.8 if time < 3.5e-6 else hold_core
+            ready = 1.8 if (1.5e-6 <= time < 3e-6 or (ready_rises and 4.5e-6 <= time < 6e-6)) else 0.0
+            vbuf = 0.734 if awake else 0.0
+            supply = -11e-6 if awake else -1e-9
+            values = (pd, core, core, ready, vbuf, supply)
+            lines.append(" ".join(f"{time:.4e} {value:.4e}" for value in values))
+        path = self.path.with_name("retention.dat")
+        path.write_text("\n".join(lines) + "\n")
+        return path
+
+    def test_hold_trace(self):
+        trace = plots.hold_trace(self.retention())
+        self.assertAlmostEqual(trace["release"], 4e-6 - 0.05e-6)
+        self.assertAlmostEqual(trace["ready_at"], 4.5e-6 - 0.05e-6)
+        self.assertAlmostEqual(trace["time"][0], -0.45e-6)
+        self.assertAlmostEqual(trace["time"][-1], 2.45e-6)
+        self.assertEqual(max(trace["core"]), 0.0)
+        self.assertAlmostEqual(max(trace["supply"]), 11e-6)
+
+    def test_hold_trace_without_a_hold_row_fails(self):
+        for path in (self.retention(hold_core=1.8), self.retention(ready_rises=False), self.path.with_name("missing.dat")):
+            with self.subTest(path.name), self.assertRaises(plots.DataError):
+                plots.hold_trace(path)
+
 
 class Measures(unittest.TestCase):
 
@@ -83,6 +134,23 @@ class Measures(unittest.TestCase):
         self.assertAlmostEqual(frequency, 10 ** 6.5)
         self.assertAlmostEqual(phase, -110.0)
         self.assertIsNone(plots.unity_crossing([1e5, 1e6], [20.0, 10.0], [-90.0, -100.0]))
+
+    def test_crossings_in_each_direction(self):
+        time, values = [0.0, 1.0, 2.0, 3.0, 4.0], [0.0, 1.8, 1.8, 0.0, 1.8]
+        self.assertEqual(plots.crossings(time, values, 0.9, True), [0.5, 3.5])
+        self.assertEqual(plots.crossings(time, values, 0.9, False), [2.5])
+        self.assertEqual(plots.crossings(time, values, 2.0, True), [])
+
+    def test_hold_row_is_the_first_with_core_low(self):
+        time = [float(value) for value in range(12)]
+        pd = [1.8, 0, 0, 1.8, 0, 0, 1.8, 0, 0, 1.8, 0, 0]
+        core = [1.8, 1.8, 1.8, 1.8, 0, 0, 1.8, 0, 0, 0, 0, 0]
+        self.assertEqual(plots.hold_row(time, pd, core, 0.9), (3.5, 5.5))
+        # a row with CORE high at any point is passed over, and the last row never ends
+        core[4] = 1.8
+        self.assertEqual(plots.hold_row(time, pd, core, 0.9), (6.5, 8.5))
+        core[8] = 1.8
+        self.assertIsNone(plots.hold_row(time, pd, core, 0.9))
 
     def test_ready_rise(self):
         self.assertAlmostEqual(plots.first_rise([0.0, 1.0, 2.0, 3.0], [0.0, 0.0, 1.8, 1.8], 0.9), 1.5)

@@ -3,9 +3,9 @@ ROVAL model: output copy current against its drain voltage and temperature
 .include $SIGNOFF_NETLIST
 .options reltol=1e-4
 
-* A 1 uA diode unit sets PG as the core does. The 1x branch (a mirror unit, typed here) and
-* roval_out's copy see the same drain sweep. A second roval_out, with its copy off, gives the
-* diode's own share of the forced node's current.
+* A 1 uA diode unit sets PG as the core does. The 1x branch (a mirror unit, typed here) is swept
+* at its drain, and roval_out's copy at VREF, through its drain switch as the diode sees it. A
+* second roval_out, with its copy off, gives the diode's own share of the forced node's current.
 vdd vdd 0 {vdd}
 vpd pd 0 0
 iref pg 0 1u

@@ -1,22 +1,31 @@
-ROVAL model: the macro released from power-down with BOOST driven directly
+ROVAL model: plain and hold rows released from power-down with every pin driven directly
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $ROOT/spice/roval.spice
 .options reltol=1e-4
 
-* PD falls at 1 us and BOOST at 3.2 us, 44 cycles of 50 ns later, as wake_cycles = 42 would give.
+* ROWS
+* Five rows of 8 us with 1 us of power-down between them and 6 us after the last, so that the
+* power-down current settles. The first plain row starts from the initial solve, and the others
+* from PGH as the row before left it. A row with BOOST low gives the settled current, and one
+* with BOOST high as long as wake_cycles = 40 keeps it gives the wake's charge. CORE and SAMPLE
+* fall inside the third power-down, so the last two rows are hold rows on the PGH that the third
+* row sampled. The driver types the PWL points out from its own row table.
 vdd vdd 0 {vdd}
-vpd pdsrc 0 pwl(0 {vdd} 1u {vdd} 1.002u 0)
-vboost boostsrc 0 pwl(0 {vdd} 3.2u {vdd} 3.202u 0)
+vpd pdsrc 0 pwl($PD_PWL)
+vboost boostsrc 0 pwl($BOOST_PWL)
+vmode modesrc 0 pwl($MODE_PWL)
 rpd pdsrc pd 300
 rboost boostsrc boost 300
-xdut vdd 0 pd boost vbuf roval
+rcore modesrc core 300
+rsample modesrc sample 300
+xdut vdd 0 pd boost core sample vbuf roval
 cload vbuf 0 10p
 
 .control
 set num_threads=1
 save v(xdut.vref) v(vbuf) i(vdd)
-tran 2n 12u
+tran 2n $STOP
 let supply = -i(vdd)
 wrdata release.dat v(xdut.vref) v(vbuf) supply
 .endc
