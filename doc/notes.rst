@@ -114,3 +114,78 @@ VBUF moved 4.35, 4.43 and 4.56 mV over 1.62 to 1.98 V at typ, slow and fast (str
 With both op-amps cascoded the supply step moves VBUF 0.77, 0.78 and 0.99 mV (run E of the design review). The core gained two cascodes (each drawn as two 4/1 halves), a bias diode, a quarter-unit PG copy and a park switch, and grew from 5709.6 to 6411.7 um2.
 
 The READY error grew from 0.70, 1.09 and 1.30 mV to 2.08, 1.02 and 3.44 mV. When BOOST falls, ntail rises about 0.11 V as the boost current fades, and the pair's gate charge lifts VREF, which only its 1 uA diode holds, by up to 3 mV at fast. Before the cascodes the follower's offset moved about 2 mV the other way over the same time and hid most of that bump. The cascoded follower's offset hardly depends on its tail current, so the bump now reaches VBUF. It stays within half of the 7 mV limit.
+
+Dip of PG and overshoot of VREF at release
+------------------------------------------
+
+Before the hold block existed, PG fell from VDD to 0.30 V within 61 ns of release at typ (0.616 V settled), and VREF peaked at 0.896 V 0.25 us after release (wake bench, run O on 6a1d697). n2 waits at VDD in power-down, so at release the second stage pulls PG down at once, and the kick pulls with it while VREF is still low. VB lags VA, because the 1x branch alone charges the pair's gate and the resistor string, so the op-amp holds n2 high and PG goes on falling. The copies on PG then run at several times their 1 uA and charge VREF past its final value, until VB overshoots and the op-amp lets PG go. In a scratch copy with the kick's gate tied low, PG stopped at 0.43 V and VREF still peaked at 0.902 V. The second stage sets the overshoot, and the kick only deepens the dip.
+
+With PGH held through power-down the release is hardly different. In the second row of the frame bench at typ (run O), PG falls to 0.330 V 40 ns after release and VREF peaks at 0.885 V 0.25 us after it. The switch joins PG to PGH, but CH sits behind the 50 kOhm isolation resistor, so only the mirror's gates, the copies' gates and the wiring (about 2 pF) see the second stage and the kick. CH falls only from 0.62 to 0.50 V during the dip, and then pulls PG back with a time constant of about 0.15 us, which lengthens the tail of the wake (1.2 to 1.5 us in place of 0.7 to 0.9 us). A hold row does not dip at all, because the core stays parked and the switch open, so its wake is 0.6 to 0.8 us.
+
+Step of VBUF after BOOST falls
+------------------------------
+
+Once BOOST falls, the boost current fades over a few microseconds and the follower's tail node rises by about 0.1 V. The pair's gate capacitance on the VREF side pushes that charge into VREF, which only the 1 uA diode holds (about 100 kOhm), so VREF and VBUF rise by about 2 mV and come back as the fade slows. Before the cascodes the follower's offset moved the other way over the same time and hid most of the step. On 6a1d697 at typ VREF rose from 734.2 to 736.2 mV within 1 us of BOOST's fall and was back at 734.4 mV 4.8 us later (wake bench, run O). This step makes most of frame_ready.
+
+The boost bias now comes from the follower's own bias diode and fades through three long sinks in series (see below). In the second row of the frame bench at typ VBUF rises 1.8 mV within 0.25 us of BOOST's fall and settles 1.5 mV below that peak (run O).
+
+Core loop margin with CH joined
+-------------------------------
+
+With the sample switch closed, CH loads PG in every plain row and in every refresh window. With CH joined directly to PGH the core loop kept 59.8, 58.6 and 63.6 degrees at typ, slow and fast, and 56.9 degrees at the slow corner at 1.98 V (core_loop bench, run O). That meets 55 degrees, but not the 60 degrees that we aimed for. A series resistor between PGH and CH lets CH load PG only below the loop's crossing:
+
+.. list-table::
+   :header-rows: 1
+
+   * - series resistor
+     - core_pm, typ / slow / fast (deg)
+     - core_pm at slow, 1.98 V (deg)
+     - wake, typ / slow / slow at 1.98 V (us)
+   * - none
+     - 59.8 / 58.6 / 63.6
+     - 56.9
+     - 1.23 / 1.30 / 1.50
+   * - 20 kOhm
+     - 61.7 / 61.0 / 64.8
+     - 59.6
+     - 1.38 / 1.41 / 1.91
+   * - 30 kOhm
+     - 62.7 / 62.2 / 65.4
+     - 60.9
+     - 1.43 / 1.46 / 1.98
+   * - 50 kOhm (built)
+     - 64.4 / 64.2 / 66.6
+     - 63.2
+     - 1.49 / 1.53 / 1.99
+
+The wake bench's release is the first after power-up, when CH starts empty and the core must charge it through the resistor. We kept 50 kOhm for the margin, because every wake stays well inside READY's 2.45 us at wake_cycles = 40. The core itself stays as it is drawn, so a stronger second stage was not an option.
+
+Boost bias from the follower's own diode
+----------------------------------------
+
+The four boost copies on PG were removed, because their drain swings as the boost fades and would move the held node. The boost tail now shares the gate of the bias diode, which was made denser so that seven tail units give about 28 uA. The single sink that pulls nboost down after BOOST falls then ran about three times faster than before (about 150 mV/us at typ), because its gate sits on the denser nbias. The tail node rose faster, and the step of VBUF after BOOST falls grew to 8 mV, so frame_ready read 8.1 mV at typ (run O). Two sinks of 0.42/16 in series gave 2.7 mV, and three give 1.6 mV.
+
+Refresh window
+--------------
+
+The refresh window was first 30 cycles (1.5 us). After reset CH is empty, and at the window's close the core loop was still settling and CH lagged PG through the isolation resistor, so the hold rows sat 2.0, 3.6 and 0.6 mV from the conducting state at typ, slow and fast (retention bench, run O). A window of 60 cycles (3 us) brings that to 0.6 mV at every corner, and READY in a refresh row comes 3.5 us after release.
+
+Settled current of a hold row
+-----------------------------
+
+A 6 us hold row of the retention bench cannot show the settled current, because the boost is still fading at its end. With the slower fade it read 14.1 uA at typ. The supply bench now runs a hold row with BOOST held low, as it does for idd_active, and gives 10.6 uA.
+
+Drain switches' VDS
+-------------------
+
+The dc bench took the drain switches into the least stack VDS, and stack_vds_fast_1v62 read 92.9 mV. The switches are pfets whose drain sits near VREF, so at 1.62 V their body effect leaves them a few hundred millivolts. They need no saturation, so the least VDS now leaves them out and takes the copy above each switch, which keeps at least 0.52 V.
+
+Sample switch against the park switch
+-------------------------------------
+
+At a power-down with the switch closed, SMP reaches its low level one NOR stage after PD, and the core's park switch acts three stages after PD. The switch was open only 0.8 ns before PG had risen 10 mV at typ (frame bench, run O). The pfet of the core power-down NAND that pd_i drives is now 2 um long, so CPDB falls later, and the lead is 2.7, 4.3 and 2.0 ns at typ, slow and fast.
+
+PGH in power-down
+-----------------
+
+When PD opens the copies' drain switches, each copy's drain rises to VDD and its channel charge changes, so PGH rises by 6 to 11 mV through power-down. The charge comes back when the copies conduct again at the next release, and PGH returns to within 0.1 mV of its value before power-down. hold_err includes what is left of it.
