@@ -8,6 +8,7 @@ BENCHES := $(call names,bench,$(CONFIG))
 CORNERS := typ slow fast
 BENCH ?= frame
 CORNER ?= typ
+SAMPLES ?= 0
 
 VVP := build/rtl/roval_seq.vvp
 LAYOUT := build/layout/roval_core.gds
@@ -22,7 +23,11 @@ CROSSING_BENCHES := $(call names,bench,$(CROSSINGS))
 CROSSING_CORNERS := $(call names,corner,$(CROSSINGS))
 CROSSING_JOBS ?= 3
 
-.PHONY: all frame model seq flow bench test unit crossings rtl layout picture plots check-pdk check-bench clean
+WAKE_RUNS := build/wake_cycles
+WAKE_COARSE ?= 12,16,20,24,28,32,36,40
+WAKE_JOBS ?= 3
+
+.PHONY: all frame model seq flow bench test unit crossings wake-cycles rtl layout picture plots check-pdk check-bench clean
 
 all: frame
 
@@ -41,9 +46,9 @@ seq:
 flow: check-pdk
 	bash flow/run.sh
 
-# one bench at one corner, for design work
-bench: check-pdk check-bench rtl
-	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+# one bench at one corner, for design work (SAMPLES=30 adds the mismatch samples)
+bench: check-pdk check-bench rtl layout
+	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples $(SAMPLES)
 
 # what CI runs: the model's own tests, build from source, every configuration whole, then the open items
 test: check-pdk unit rtl layout
@@ -70,6 +75,23 @@ crossing-%:
 	  $(SIGNOFF) sim $(CROSSINGS) $* --corner $$corner -j 1 > build/crossings/$*.$$corner.log 2>&1; \
 	  echo $$? > build/crossings/$*.$$corner.status; \
 	done
+
+# least wake_cycles over the corners and the mismatch samples, outside CI, into doc/wake_cycles.rst
+# The script chooses each run from the figures so far and stops once the boundary is one value wide.
+# Runs follow one another, because two calls at once would share the frame bench's folder.
+wake-cycles: check-pdk rtl layout
+	rm -rf $(WAKE_RUNS)
+	@mkdir -p $(WAKE_RUNS)
+	@while :; do \
+	  step=$$(python3 sweeps/wake_cycles.py next $(WAKE_RUNS) --coarse $(WAKE_COARSE)) || exit 1; \
+	  test -n "$$step" || break; \
+	  set -- $$step; name=$$1; shift; \
+	  echo "wake-cycles $$name: $(SIGNOFF) sim $(CONFIG) frame $$*"; \
+	  $(SIGNOFF) sim $(CONFIG) frame $$* -j $(WAKE_JOBS) --out $(WAKE_RUNS)/$$name > $(WAKE_RUNS)/$$name.log 2>&1; \
+	  echo $$? > $(WAKE_RUNS)/$$name.status; \
+	  grep -E '^row (frame_ready|ready_err_mc),' $(WAKE_RUNS)/$$name.log || true; \
+	done
+	python3 sweeps/wake_cycles.py table $(WAKE_RUNS) doc/wake_cycles.rst
 
 rtl: $(VVP)
 
@@ -104,6 +126,7 @@ check-pdk:
 check-bench:
 	@echo " $(BENCHES) " | grep -q " $(BENCH) " || { echo "error: no bench '$(BENCH)'; benches are: $(BENCHES)"; exit 2; }
 	@echo " $(CORNERS) " | grep -q " $(CORNER) " || { echo "error: no corner '$(CORNER)'; corners are: $(CORNERS)"; exit 2; }
+	@echo "$(SAMPLES)" | grep -qx '[0-9][0-9]*' || { echo "error: SAMPLES must be a whole number, not '$(SAMPLES)'"; exit 2; }
 
 clean:
 	rm -rf build
