@@ -53,7 +53,8 @@ def read_run(folder, bench, corner):
         if found := ROW.fullmatch(line.strip()):
             results[found["name"]] = (found["status"], found["text"])
         elif found := SCHEMATIC.match(line.strip()):
-            schematic = found["cells"] or ""
+            # signoff lists the cells in no fixed order, so runs are compared as sets
+            schematic = frozenset(cell for cell in (found["cells"] or "").split(", ") if cell)
     code = status.read_text().strip()
     return results, schematic, "" if code == "0" else f"signoff exited {code or 'without a status'}"
 
@@ -140,7 +141,8 @@ def main():
     changed = [line.split(maxsplit=1)[1] for line in (git("status", "--porcelain", "--untracked-files=no") or "").splitlines()]
     state = f"commit {commit}" + (f", with uncommitted changes to {', '.join(changed)}" if changed else "")
     if len(schematics) == 1:
-        plain = [cell for cell in schematics.pop().split(", ") if cell]
+        listed = schematics.pop()
+        plain = [cell for cell in library if cell in listed]
         drawn = [cell + " (capacitance only)" * (extraction.get(cell) == "c") for cell in library if cell not in plain]
         netlist = f"Schematic cells, with estimated wire loads and junction areas: {', '.join(plain) or 'none'}. "
         netlist += f"Cells simulated from their extracted layout: {', '.join(drawn) or 'none'}"

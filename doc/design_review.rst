@@ -3,7 +3,7 @@ Design review
 
 ROVAL was reviewed twice, once as a plan and once as a first cut built in transistors. Each finding is a case that fails the design as it then stood, with its fix and the run that covers it. No limit was eased for any of them.
 
-The figures come from these runs, all made on 2026-12-25. Runs A to D were made before both op-amp pairs got their cascodes (see the design notes), and E to J on the design as delivered. Where a figure of run A is quoted, run E gives the current one in the datasheet.
+The figures come from these runs, all made on 2026-12-25. Runs A to D were made before both op-amp pairs got their cascodes (see the design notes), E to J on the design before the retention mode, and K to O on the design with it. Where a figure of run A is quoted, run E gives the current one in the datasheet.
 
 .. list-table::
    :header-rows: 1
@@ -42,6 +42,21 @@ The figures come from these runs, all made on 2026-12-25. Runs A to D were made 
    * - J
      - ``signoff sim signoff/roval.toml model drift --corner typ --samples 0`` with ``tests/faults/diode_wl_swapped.patch`` applied
      - clean clone of 20577b3
+   * - K
+     - ``.ci/run`` with an empty HOME, whose ``signoff run signoff/roval.toml`` gave SIGNOFF PASS
+     - clean clone of d8b760a
+   * - L
+     - the same ``.ci/run``, whose ``signoff run signoff/roval_core.toml`` gave SIGNOFF PASS
+     - clean clone of d8b760a
+   * - M
+     - ``make crossings``, which wrote ``doc/crossings.rst``
+     - clean clone of d8b760a
+   * - N
+     - ``make wake-cycles``, which wrote ``doc/wake_cycles.rst``
+     - 591f57e
+   * - O
+     - ``signoff sim`` of single benches at each corner on scratch copies of the retention work while it was built, as the design notes describe, none committed
+     - scratch copies of 6a1d697 and later
 
 Review of the plan
 ------------------
@@ -157,3 +172,73 @@ The built first cut was read against the specification, the locked rows and the 
      - moderate
      - The core's estimates are gone, and each of roval_out, roval_start and roval_follower carries 15 fF on PG, a third of the former 45 fF on PG and OA.
      - LVS of the core (run F) and every bench of run E
+
+Review of the retention mode's plan
+-----------------------------------
+
+The plan for the retention mode was reviewed against the specification, the locked rows, the known facts and the built netlists, RTL and benches before the work began. Each case was worked by hand from the kit's model cards and the measured loop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - H1
+     - With the switch closed, CH loads PG, the core loop's second pole. A two-pole fit gave 52 degrees at 3 pF.
+     - serious
+     - CH is 3 pF behind a 50 kOhm series resistor in roval_hold, which lets it load PG only below the loop's crossing. The drawn core is unchanged.
+     - core_pm_refresh and core_pm, both with the switch closed and CH joined: 64.4, 64.2 and 66.6 degrees, and core_pm_slow_1v98 63.2 degrees (run K). With CH joined directly the loop kept 58.6 degrees at slow and 56.9 at slow, 1.98 V (run O, design notes).
+   * - H2
+     - Boost copies on PGH leave saturation as the boost fades and lift the held node. The refresh row's READY ignored wake_cycles.
+     - serious
+     - Only the output copy, the follower's bias copy and its cascode copy hang on PGH, each with a switch in its drain. The boost tail takes the gate of the follower's own bias diode while BST is high. READY rises 8 cycles after the later of the window's close and BOOST's fall.
+     - hold_err at wake_cycles 40 and 63, worst 0.99, 0.51 and 2.12 mV (run K). seq_bench checks READY in refresh rows for every wake_cycles value (run K).
+   * - H3
+     - Nothing bounded the age of the hold, so a long blanking could leave a stale hold.
+     - serious
+     - A hold-age counter on the clock runs through power-down and clears the valid flag after 20,000 cycles (1 ms). The clock must run in retention mode, and the datasheet says so.
+     - seq_bench, whose reference model covers age expiry in power-down and across a run of hold rows (88 expiries, run K). hold_err adds the droop of 1 ms of leakage.
+   * - H4
+     - RETAIN falling inside a hold row closed the switch onto PG parked at VDD during a conversion.
+     - serious
+     - ``retain`` and ``refresh_rows`` are registered only while PD is high, so CORE and SAMPLE change only in power-down, apart from SAMPLE's fall at the window's close.
+     - seq_bench, with the mode pins toggled inside rows and in power-down (187 toggles, run K). mode_ready, a transistor bench with ``retain`` changed inside every row: 0.81, 0.50 and 1.33 mV (run K).
+   * - H5
+     - A 1 ms hold with the clock running is too long for one deck, and gmin alone would leak about 3 pA into PGH at fast.
+     - moderate
+     - The retention bench runs a short hold and takes the droop from the current into PGH with the switch open, with gmin lowered to 1e-15 S for the deck. hold_err is the short-hold error plus that droop over 1 ms.
+     - retention bench at every corner. At fast the leakage is 1.0 pA into 2.9 pF, 0.39 mV at VBUF after 1 ms (run K).
+
+Review of the last landing
+--------------------------
+
+Three repairs were asked of the landing before this one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - Repair 4
+     - ``make`` failed on a fresh clone, because only ``make test`` built the core's GDS, and it also ran the 30 mismatch samples.
+     - serious
+     - ``make`` and ``make bench`` build the sequencer and the core first and run no samples unless ``SAMPLES`` asks for them.
+     - ``make`` in a fresh clone of 591f57e with an empty HOME, 35.5 s
+   * - Repair 5
+     - The wake waveform showed a dip of PG and an overshoot of VREF at release and a step of VBUF after BOOST falls, which the notes did not explain.
+     - moderate
+     - The causes are in the design notes, with the figures before and after PGH held PG's operating point.
+     - run O, design notes
+   * - Repair 6
+     - The datasheet's least ``wake_cycles`` came from typ alone.
+     - moderate
+     - ``make wake-cycles`` takes it over every corner and the 30 mismatch samples.
+     - run N, 21 with 0.76 mV of margin over the samples

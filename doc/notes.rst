@@ -168,7 +168,7 @@ The four boost copies on PG were removed, because their drain swings as the boos
 Refresh window
 --------------
 
-The refresh window was first 30 cycles (1.5 us). After reset CH is empty, and at the window's close the core loop was still settling and CH lagged PG through the isolation resistor, so the hold rows sat 2.0, 3.6 and 0.6 mV from the conducting state at typ, slow and fast (retention bench, run O). A window of 60 cycles (3 us) brings that to 0.6 mV at every corner, and READY in a refresh row comes 3.5 us after release.
+The refresh window was first 30 cycles (1.5 us). After reset CH is empty, and at the window's close the core loop was still settling and CH lagged PG through the isolation resistor, so the hold rows sat 2.0, 3.6 and 0.6 mV from the conducting state at typ, slow and fast (retention bench, run O). A window of 60 cycles (3 us) brings that to 0.57, 0.63 and 0.57 mV (hold_state, run K), and READY in a refresh row comes 3.5 us after release.
 
 Settled current of a hold row
 -----------------------------

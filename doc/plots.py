@@ -255,20 +255,23 @@ def plot_vref(pyplot, curves):
     return figure
 
 
+def stack_logic(axes, time_us, traces, names, title):
+    """Logic traces stacked one above the other, each scaled to the supply."""
+    for offset, name in enumerate(reversed(names)):
+        axes.plot(time_us, [offset * 1.5 + value / VDD for value in traces[name.lower()]], color="black", linewidth=1)
+    axes.set_yticks([offset * 1.5 + 0.5 for offset in range(len(names))], list(reversed(names)))
+    axes.set_ylim(-0.3, 1.5 * len(names) - 0.2)
+    axes.tick_params(axis="y", length=0)
+    axes.set_title(title)
+
+
 def plot_wake(pyplot, wake):
     figure, (logic, analog) = pyplot.subplots(2, 1, sharex=True, figsize=SIZE, layout="constrained",
                                               gridspec_kw={"height_ratios": [1, 2]})
     time_us = [1e6 * value for value in wake["time"]]
     ready_us = 1e6 * wake["ready_at"]
 
-    # Logic traces are stacked one above the other, each scaled to the supply.
-    names = ("PD", "BOOST", "READY")
-    for offset, name in enumerate(reversed(names)):
-        logic.plot(time_us, [offset * 1.5 + value / VDD for value in wake[name.lower()]], color="black", linewidth=1)
-    logic.set_yticks([offset * 1.5 + 0.5 for offset in range(len(names))], list(reversed(names)))
-    logic.set_ylim(-0.3, 1.5 * len(names) - 0.2)
-    logic.tick_params(axis="y", length=0)
-    logic.set_title("Wake at typ, 10 pF")
+    stack_logic(logic, time_us, wake, ("PD", "BOOST", "READY"), "Wake at typ, 10 pF")
 
     vbuf_mv = [1e3 * value for value in wake["vbuf"]]
     final = vbuf_mv[-1]
@@ -358,14 +361,7 @@ def plot_hold(pyplot, hold):
     time_us = [1e6 * value for value in hold["time"]]
     ready_us = 1e6 * (hold["ready_at"] - hold["release"])
 
-    # Logic traces are stacked one above the other, each scaled to the supply.
-    names = ("PD", "CORE", "SAMPLE", "READY")
-    for offset, name in enumerate(reversed(names)):
-        logic.plot(time_us, [offset * 1.5 + value / VDD for value in hold[name.lower()]], color="black", linewidth=1)
-    logic.set_yticks([offset * 1.5 + 0.5 for offset in range(len(names))], list(reversed(names)))
-    logic.set_ylim(-0.3, 1.5 * len(names) - 0.2)
-    logic.tick_params(axis="y", length=0)
-    logic.set_title("Hold row at typ, 10 pF")
+    stack_logic(logic, time_us, hold, ("PD", "CORE", "SAMPLE", "READY"), "Hold row at typ, 10 pF")
 
     analog.plot(time_us, [1e3 * value for value in hold["vbuf"]], color="tab:blue")
     analog.set_ylabel("VBUF (mV)")
