@@ -1,4 +1,4 @@
-ROVAL retention mode: a refresh row, two hold rows and the next refresh, with the clock running
+ROVAL retention mode: a refresh row and two hold rows, with the clock running
 .include benches/sequencer.inc
 .include spice/roval.spice
 .include benches/conducting.inc
@@ -10,19 +10,7 @@ ROVAL retention mode: a refresh row, two hold rows and the next refresh, with th
 * leakage into PGH. It is lowered for the whole deck, so the leakage figures below are the kit's.
 .option gmin=1e-15
 
-* ROWS
-* A refresh row from 1.5 us and hold rows from 8.5 and 15.5 us, each 6 us long with 1 us of
-* power-down between them. The power-down from 21.5 us gives the settled power-down current, and
-* the three rows from the first release to 22.5 us make one refresh period.
-vdd vdd 0 {vdd}
-vdigital digital 0 {vdd}
-vpd pdsrc 0 pwl(0 {vdd} 1.503u {vdd} 1.505u 0 7.5u 0 7.502u {vdd} 8.503u {vdd} 8.505u 0 14.5u 0 14.502u {vdd}
-+ 15.503u {vdd} 15.505u 0 21.5u 0 21.502u {vdd})
-rpd pdsrc pd 300
-vretain retain 0 pwl(0 0 3n 0 5n {vdd})
-xseq digital 0 pd retain boost core sample ready seq_harness
-xdut vdd 0 pd boost core sample vbuf roval
-cload vbuf 0 10p
+.include benches/retention_rows.inc
 
 * LEAKAGE FIXTURES
 * Copies of the leaves on PGH, with PG parked at VDD and the sample switch open as in a hold row.
@@ -79,11 +67,10 @@ compose hold_wakes values $&wake2 $&wake3
 let hold_wake_us = 1e6*maximum(hold_wakes)
 
 * READY error of the refresh row
-let error1 = abs(v(vbuf) - refresh_final)
-meas tran worst1 max error1 from=$&t_ready1 to=$&t_down1
+meas tran worst1 max hold_error from=$&t_ready1 to=$&t_down1
 let refresh_err_mv = 1000*worst1
 
-* supply current: power-down with PGH held, and one whole refresh period
+* supply current: the power-down from 21.5 us with PGH held, and one whole refresh period
 meas tran i_pd avg i(vdd) from=25u to=27u
 let period_end = t_release1 + 21e-6
 meas tran i_period avg i(vdd) from=$&t_release1 to=$&period_end

@@ -1,3 +1,11 @@
+.subckt seq_buffer in out vdd vss
+xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; buffer input stage
+xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; buffer input stage
+xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 ; drive of a small cell buffer
+xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drive of a small cell buffer
+cmid mid vss 1f
+.ends
+
 .subckt seq_harness vdd vss pd retain_src boost core sample ready
 
 * CLOCK AND RESET
@@ -77,26 +85,10 @@ aout [boost_d core_d sample_d ready_d] [boost_l core_l sample_l ready_l] seq_dac
 .model seq_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1n t_fall=1n
 
 * OUTPUT BUFFERS
-xb1 boost_n boost_l vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; buffer input stage
-xb2 boost_n boost_l vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; buffer input stage
-xb3 boost boost_n vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 ; drive of a small cell buffer
-xb4 boost boost_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drive of a small cell buffer
-xb5 ready_n ready_l vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; buffer input stage
-xb6 ready_n ready_l vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; buffer input stage
-xb7 ready ready_n vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 ; drive of a small cell buffer
-xb8 ready ready_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drive of a small cell buffer
-xb9 core_n core_l vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; buffer input stage
-xb10 core_n core_l vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; buffer input stage
-xb11 core core_n vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 ; drive of a small cell buffer
-xb12 core core_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drive of a small cell buffer
-xb13 sample_n sample_l vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; buffer input stage
-xb14 sample_n sample_l vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; buffer input stage
-xb15 sample sample_n vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 ; drive of a small cell buffer
-xb16 sample sample_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drive of a small cell buffer
-cboost_n boost_n vss 1f
-ccore_n core_n vss 1f
-csample_n sample_n vss 1f
-cready_n ready_n vss 1f
+xbboost boost_l boost vdd vss seq_buffer
+xbcore core_l core vdd vss seq_buffer
+xbsample sample_l sample vdd vss seq_buffer
+xbready ready_l ready vdd vss seq_buffer
 cready ready vss 5f ; pin and route to the reader
 
 .ends

@@ -123,15 +123,6 @@ def read_samples(folder, count):
 
 # MEASURES
 
-def first_rise(time, values, level):
-    """Time where values first rise through level, interpolated."""
-    for index in range(1, len(values)):
-        if values[index - 1] < level <= values[index]:
-            share = (level - values[index - 1]) / (values[index] - values[index - 1])
-            return time[index - 1] + share * (time[index] - time[index - 1])
-    return None
-
-
 def crossings(time, values, level, rising):
     """Every time where values pass through level in one direction, interpolated."""
     found = []
@@ -141,6 +132,12 @@ def crossings(time, values, level, rising):
             share = (level - before) / (after - before)
             found.append(time[index - 1] + share * (time[index] - time[index - 1]))
     return found
+
+
+def first_rise(time, values, level):
+    """Time where values first rise through level, interpolated."""
+    rises = crossings(time, values, level, True)
+    return rises[0] if rises else None
 
 
 def hold_row(time, pd, core, level):
