@@ -28,6 +28,9 @@ Figures come from the runs below, all made on 2026-12-25. Runs K and L are the s
    * - N
      - ``make wake-cycles``, which wrote ``doc/wake_cycles.rst``
      - 591f57e, whose circuit is that of d8b760a
+   * - P
+     - ``.ci/run`` with an empty HOME, whose two sign-off runs gave SIGNOFF PASS with every figure within 0.1% of runs K and L, apart from model_retention_current at typ (0.20%)
+     - clean clone of b7bb248
 
 Each figure says where it comes from:
 
@@ -480,7 +483,7 @@ Model
 
 ``model/roval.py`` reads its parameters from block benches that it runs at each corner through the kit's header: one pnp's VEB against current and temperature, the PTAT resistor against temperature, the diode nfet's VGS against current and temperature, the output copy's current against its drain voltage (finding R5), the spread of every matched device under the kit's mismatch, the follower's offset, bandwidth and slew rate with boost on and off, a release of the macro in plain and hold rows with its pins driven directly, the leakage into PGH with the switch open, and one refresh period with the sequencer acting. It solves VEB(8 I) - VEB(I / 8) = I R for the PTAT current, copies it at the ratio that the two drain voltages give, and takes VREF as the diode's VGS at that current. It then runs 4000 duty-cycled plain rows with mismatch drawn from the device spreads under a fixed seed, each released at a random clock phase, with a 20 us row period, 8 us from release to power-down and ``wake_cycles = 40``.
 
-The mean current of a row is its settled current over the active time, plus the charge of its start and of its boost and fade, plus the power-down current for the rest of the period. A refresh row draws as a plain row. Over one refresh period in retention mode the model's current is within 0.22 to 0.25% of the transistors' with the sequencer acting (model_retention_current, run K).
+The mean current of a row is its settled current over the active time, plus the charge of its start and of its boost and fade, plus the power-down current for the rest of the period. A refresh row draws as a plain row. Over one refresh period in retention mode the model's current is within 0.22 to 0.25% of the transistors' with the sequencer acting (model_retention_current, run K), and within 0.20% at typ in run P.
 
 .. list-table::
    :header-rows: 1

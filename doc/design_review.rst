@@ -3,7 +3,7 @@ Design review
 
 ROVAL was reviewed twice, once as a plan and once as a first cut built in transistors. Each finding is a case that fails the design as it then stood, with its fix and the run that covers it. No limit was eased for any of them.
 
-The figures come from these runs, all made on 2026-12-25. Runs A to D were made before both op-amp pairs got their cascodes (see the design notes), E to J on the design before the retention mode, and K to O on the design with it. Where a figure of run A is quoted, run E gives the current one in the datasheet.
+The figures come from these runs, all made on 2026-12-25. Runs A to D were made before both op-amp pairs got their cascodes (see the design notes), E to J on the design before the retention mode, and K to P on the design with it. Where a figure of run A is quoted, run E gives the current one in the datasheet.
 
 .. list-table::
    :header-rows: 1
@@ -57,6 +57,9 @@ The figures come from these runs, all made on 2026-12-25. Runs A to D were made 
    * - O
      - ``signoff sim`` of single benches at each corner on scratch copies of the retention work while it was built, as the design notes describe, none committed
      - scratch copies of 6a1d697 and later
+   * - P
+     - ``.ci/run`` with an empty HOME, whose two sign-off runs gave SIGNOFF PASS with every figure within 0.1% of runs K and L, apart from model_retention_current at typ (0.20%)
+     - clean clone of b7bb248
 
 Review of the plan
 ------------------

@@ -19,7 +19,7 @@ The output copy and the follower's bias copies hang on PGH, not on the core's mi
 
 ## Results
 
-The figures below come from one run of `signoff run signoff/roval.toml` (what `make test` runs) on 2026-12-25, in a clean clone of commit d8b760a, which gave SIGNOFF PASS (run K). They are transistor-level simulations in ngspice with the kit's models. The PTAT core is simulated from its extracted layout (capacitance only), and the other five leaves from their schematics with estimated wire loads and junction areas. Corners are typ (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 85 C, low R and C). The rows of the specification run in plain mode. The datasheet, `doc/datasheet.rst`, gives the same figures with the pins, timing, model and curves.
+The figures below come from one run of `signoff run signoff/roval.toml` (what `make test` runs) on 2026-12-25, in a clean clone of commit d8b760a, which gave SIGNOFF PASS (run K). They are transistor-level simulations in ngspice with the kit's models. The PTAT core is simulated from its extracted layout (capacitance only), and the other five leaves from their schematics with estimated wire loads and junction areas. Corners are typ (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 85 C, low R and C). The rows of the specification run in plain mode. The datasheet, `doc/datasheet.rst`, gives the same figures with the pins, timing, model and curves. Run P, the same command in a clean clone of b7bb248 after the harness's output buffers became one subcircuit and the retention rows one include, gave SIGNOFF PASS with every figure within 0.1% of run K's, apart from model_retention_current at typ, which read 0.20%.
 
 The report marks every row that runs the macro "met on the schematic", vref and vref_drift too, because five of its six leaves are not drawn. vref and vref_drift depend on the core and on roval_out's diode, so the core's own extracted drift is signed off as core_drift in `signoff/roval_core.toml`, which lists the core alone and does mark it extracted.
 
@@ -147,7 +147,7 @@ make wake-cycles  # outside CI: the least wake_cycles, into doc/wake_cycles.rst
 
 `make bench BENCH=wake CORNER=slow` runs any bench of `signoff/roval.toml` at one corner, and `SAMPLES=30` adds the mismatch samples where a row asks for them. The benches are dc, drift, offset, wake, follower_loop, core_loop, supply, line, frame, startup, resistor, retention, abort, mode, model, seq and flow. `signoff/roval_core.toml` is the drawn core's own configuration, with the one bench core_drift. `PDK_ROOT` must hold sky130A, `FLOW_HOME` must hold the OpenROAD flow scripts, and `make picture` needs `PYTHON_EXE` to name a Python with the klayout module. `make plots` installs NumPy 2.4.6 and matplotlib 3.11.2 from PyPI into `build/venv-plots`.
 
-`make` took 35.5 s in a fresh clone of 591f57e with an empty HOME. A whole `make test` took 6 min 24 s of wall time on 8 cores, in a clean clone of commit d8b760a run through `.ci/run` with an empty HOME (run K).
+`make` took 35.5 s in a fresh clone of 591f57e with an empty HOME. A whole `make test` took 6 min 24 s of wall time on 8 cores, in a clean clone of commit d8b760a run through `.ci/run` with an empty HOME (run K), and 6 min 8 s in a clean clone of b7bb248 (run P).
 
 ## Sign-off
 
