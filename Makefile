@@ -11,7 +11,8 @@ CORNER ?= typ
 SAMPLES ?= 0
 
 VVP := build/rtl/roval_seq.vvp
-LAYOUT := build/layout/roval_core.gds
+LEAVES := $(filter-out common,$(basename $(notdir $(wildcard layout/*.tcl))))
+LAYOUTS := $(addprefix build/layout/,$(addsuffix .gds,$(LEAVES)))
 MAGIC ?= magic
 PYTHON_EXE ?= python3
 PLOT_VENV := build/venv-plots
@@ -64,7 +65,7 @@ crossings: check-pdk rtl layout
 	python3 crossings/table.py --check $(CROSSINGS)
 	rm -rf build/crossings
 	@mkdir -p build/crossings
-	cp $(LAYOUT) build/crossings/roval_core.gds
+	cp $(LAYOUTS) build/crossings/
 	@$(MAKE) --no-print-directory -j$(CROSSING_JOBS) $(addprefix crossing-,$(CROSSING_BENCHES))
 	python3 crossings/table.py $(CROSSINGS) build/crossings doc/crossings.rst
 
@@ -95,15 +96,17 @@ wake-cycles: check-pdk rtl layout
 
 rtl: $(VVP)
 
-# The core is redrawn on every call, because it takes a second and a stale GDS would pass a fault.
+# Every leaf is redrawn on every call, because it takes seconds and a stale GDS would pass a fault.
 layout: check-pdk
-	@mkdir -p $(dir $(LAYOUT))
-	rm -f $(LAYOUT)
-	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/roval_core.tcl < /dev/null > build/layout/magic.log 2>&1
-	@test -s $(LAYOUT) || { tail -20 build/layout/magic.log; echo "error: magic wrote no $(LAYOUT)"; exit 1; }
+	@mkdir -p build/layout
+	rm -f $(LAYOUTS)
+	@status=0; for leaf in $(LEAVES); do \
+	  $(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/$$leaf.tcl < /dev/null > build/layout/$$leaf.log 2>&1; \
+	  test -s build/layout/$$leaf.gds || { tail -20 build/layout/$$leaf.log; echo "error: magic wrote no build/layout/$$leaf.gds"; status=1; }; \
+	done; exit $$status
 
 picture: layout
-	$(PYTHON_EXE) layout/picture.py $(LAYOUT) doc/roval_core.png
+	$(PYTHON_EXE) layout/picture.py doc/roval_leaves.png $(addprefix build/layout/,$(addsuffix .gds,roval_core roval_follower roval_hold roval_ctl roval_out roval_start))
 
 # datasheet plots from a sign-off run folder, into doc/
 plots: $(PLOT_VENV)/installed

@@ -5,6 +5,7 @@ ROVAL core loop gain, broken between OA and PG
 .include spice/roval_out.spice
 .include spice/roval_start.spice
 .include spice/roval_follower.spice
+.include spice/roval_wires.spice
 
 vdd vdd 0 {vdd}
 vpd pdsrc 0 0
@@ -22,6 +23,7 @@ xhold vdd 0 smp smpb pg pgh roval_hold
 xout vdd 0 pda pgh vref roval_out
 xstart vdd 0 cpdb pg vref roval_start
 xfollower vdd 0 pda pdb bst pgh vref vbuf vbuf roval_follower
+xwires 0 pg pgh vref vbuf pda pdb cpda cpdb bst smp smpb roval_wires
 cload vbuf 0 10p
 vprobe pg oa dc 0 ac 1
 iprobe 0 oa dc 0 ac 0

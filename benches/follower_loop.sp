@@ -5,6 +5,7 @@ ROVAL follower loop gain, broken between VBUF and FB
 .include spice/roval_out.spice
 .include spice/roval_start.spice
 .include spice/roval_follower.spice
+.include spice/roval_wires.spice
 
 .param cload=10p
 .param boost=0
@@ -25,6 +26,7 @@ xhold vdd 0 smp smpb pg pgh roval_hold
 xout vdd 0 pda pgh vref roval_out
 xstart vdd 0 cpdb pg vref roval_start
 xdut vdd 0 pda pdb bst pgh vref fb vbuf roval_follower
+xwires 0 pg pgh vref vbuf pda pdb cpda cpdb bst smp smpb roval_wires
 cload vbuf 0 {cload}
 
 * TWO-INJECTION PROBE

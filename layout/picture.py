@@ -5,7 +5,27 @@ import zlib
 import klayout.db as db
 import klayout.lay as lay
 
-gds, png = sys.argv[1], sys.argv[2]
+png, sources = sys.argv[1], sys.argv[2:]
+
+# LEAVES SIDE BY SIDE
+# Each leaf is copied into one layout, in rows of three in the order given.
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("roval_leaves")
+gap = 6.0
+x = y = row_height = 0.0
+for index, gds in enumerate(sources):
+    source = db.Layout()
+    source.read(gds)
+    cell = layout.create_cell(source.top_cell().name)
+    cell.copy_tree(source.top_cell())
+    box = cell.dbbox()
+    if index and index % 3 == 0:
+        x, y, row_height = 0.0, y - row_height - gap, 0.0
+    shift = db.DTrans(x - box.left, y - box.top)
+    top.insert(db.DCellInstArray(cell.cell_index(), shift))
+    x += box.width() + gap
+    row_height = max(row_height, box.height())
 
 # LAYERS
 # Layers not listed (implants, markers, cuts) are hidden, so the devices and wiring stay readable.
@@ -23,7 +43,7 @@ colours = {
 view = lay.LayoutView()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
-view.load_layout(gds)
+view.show_layout(layout, True)
 view.max_hier()
 
 iterator = view.begin_layers()
@@ -46,7 +66,7 @@ view.save_image(png, 900, 960)
 # The script's name goes into a tEXt chunk just ahead of IEND.
 with open(png, "rb") as handle:
     data = handle.read()
-text = b"Software\x00layout/picture.py from build/layout/roval_core.gds"
+text = ("Software\x00layout/picture.py from " + " ".join(sources)).encode()
 chunk = struct.pack(">I", len(text)) + b"tEXt" + text
 chunk += struct.pack(">I", zlib.crc32(b"tEXt" + text) & 0xFFFFFFFF)
 with open(png, "wb") as handle:

@@ -1,7 +1,5 @@
-units microns
-drc off
-load roval_core -silent
-box values 0 0 0 0
+source layout/common.tcl
+start_cell roval_core
 
 # DEVICES BY ROW
 # Rows run from the bottom block B up to the mirror M, and each lists its devices left to right.
@@ -65,68 +63,12 @@ set pnp_pitch 6.44
 set pnp_cell 6.7
 set track_pitch 0.8
 
-# DRAWING HELPERS
-proc grid {value} { return [expr {round($value * 200) / 200.0}] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
-    paint $layer
-}
-
-proc via1 {x y {long y}} {
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    if {$long eq "y"} {set dx 0.13; set dy 0.19} else {set dx 0.19; set dy 0.13}
-    foreach layer {metal1 metal2} {
-        rect $layer [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
-    }
-}
-
-proc via2 {x y} {
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-    rect metal2 [expr {$x - 0.14}] [expr {$y - 0.2}] [expr {$x + 0.14}] [expr {$y + 0.2}]
-    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-}
-
-proc riser {x y1 y2 {width 0.2}} {
-    set half [expr {$width / 2.0}]
-    rect metal2 [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
-}
-
-proc place {name x y} {
-    select cell $name
-    lassign [select bbox] left bottom
-    move e [grid [expr {$x - $left}]]
-    move n [grid [expr {$y - $bottom}]]
-    select clear
-}
-
 # DEVICE CELLS
-# Every generated device sits in its own guard ring, with met1 on the ring's top and bottom.
-# Each is generated at its own spot below the layout, because Magic refuses to stack two
-# copies of one cell, and is moved into place later.
-set spot 0
-proc generate {inst device parameters} {
-    global spot origin
-    set origin($inst) [list [expr {$spot * 40}] -200]
-    box values {*}$origin($inst) {*}$origin($inst)
-    magic::gencell sky130::sky130_fd_pr__$device $inst {*}$parameters
-    incr spot
-    if {$device eq "pnp_05v5_W3p40L3p40"} { return {} }
-    lassign [cellname list property [instance list celldef $inst] FIXED_BBOX] - - hx hy
-    return [list $hx $hy]
-}
-
 foreach name $rows {
-    foreach {inst device sizes terminals} $row($name) {
-        set half($inst) [generate $inst $device [concat $sizes viagb 100 viagt 100]]
-        set size($inst) $sizes
-        set kind($inst) [string index $device 0]
-    }
+    foreach {inst device sizes terminals} $row($name) { mos $inst $device $sizes }
 }
 lassign [generate xr res_high_po_0p69 [concat $resistor viagb 100 viagt 100]] rx ry
-set size(xccomp) $capacitor
-set kind(xccomp) n
-set half(xccomp) [generate xccomp nfet_01v8 [concat $size(xccomp) viagb 100 viagt 100]]
+mos xccomp nfet_01v8 $capacitor
 for {set i 0} {$i < 9} {incr i} {
     generate xq$i pnp_05v5_W3p40L3p40 {}
 }
@@ -219,33 +161,8 @@ for {set i 1} {$i < [llength $rows]} {incr i} {
 }
 set rail(B) [list 0 $block_right]
 foreach inst [array names centre] {
-    lassign $centre($inst) x y
-    lassign $half($inst) hx hy
-    lassign $origin($inst) ox oy
-    select cell $inst
-    move e [grid [expr {$x - $hx - $ox}]]
-    move n [grid [expr {$y - $hy - $oy}]]
-    select clear
-}
-proc gate_pad_y {inst sign} {
-    global centre size kind
-    set gap [expr {$kind($inst) eq "p" ? 0.32 : 0.275}]
-    set w [expr {double([dict get $size($inst) w])}]
-    return [expr {[lindex $centre($inst) 1] + $sign * ($w / 2 + $gap)}]
-}
-
-# Rings of equal height share a side, so the top rails are drawn through to the shared side.
-# Gate pads of short devices are widened to the metal1 minimum area.
-foreach inst [array names centre] {
-    lassign $centre($inst) x y
-    lassign $half($inst) hx hy
-    rect metal1 [expr {$x - $hx}] [expr {$y + $hy - 0.115}] [expr {$x + $hx}] [expr {$y + $hy + 0.115}]
-    if {[dict get $size($inst) l] < 1} {
-        foreach sign {-1 1} {
-            set py [gate_pad_y $inst $sign]
-            rect metal1 [expr {$x - 0.19}] [expr {$py - 0.13}] [expr {$x + 0.19}] [expr {$py + 0.13}]
-        }
-    }
+    put $inst {*}$centre($inst)
+    finish $inst
 }
 
 lassign $centre(xmbias) first
@@ -260,30 +177,10 @@ proc track_y {channel side net} {
 }
 
 # PINS
-# A gate shorter than 1 um takes its via beside the source, clear of the drain's stub.
 proc pin {inst terminal net where row_index} {
-    global centre half size track_x
-    lassign $centre($inst) x y
-    lassign $half($inst) hx hy
-    set l [expr {double([dict get $size($inst) l])}]
-    set offset [expr {$l / 2 + 0.145}]
-    switch $terminal {
-        s { set px [expr {$x - $offset}]; set py $y; set long y }
-        d { set px [expr {$x + $offset}]; set py $y; set long y }
-        g {
-            set py [gate_pad_y $inst [expr {$where eq "d" ? -1 : 1}]]
-            set px $x
-            if {$l < 1} {
-                set px [expr {$x - $l / 2 - 0.545}]
-                rect metal1 [expr {$px - 0.19}] [expr {$py - 0.13}] $x [expr {$py + 0.13}]
-            }
-            set long x
-        }
-    }
-    via1 $px $py $long
+    global track_x
     if {$where eq "r"} {
-        via1 $px [expr {$y - $hy}] x
-        riser $px $py [expr {$y - $hy}]
+        to_ring $inst $terminal
         return
     }
     if {$where eq "u"} {
@@ -293,10 +190,7 @@ proc pin {inst terminal net where row_index} {
         set channel [expr {$row_index - 1}]
         set side hi
     }
-    set ty [track_y $channel $side $net]
-    riser $px $py $ty
-    via2 $px $ty
-    lappend track_x($channel,$side,$net) $px
+    lappend track_x($channel,$side,$net) [to_track $inst $terminal $where [track_y $channel $side $net]]
 }
 
 for {set i 1} {$i < [llength $rows]} {incr i} {
@@ -363,8 +257,8 @@ foreach key [array names track_x] {
         lappend xs $end_x($net)
         via2 $end_x($net) $ty
     }
-    set left($net) [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
-    rect metal3 $left($net) [expr {$ty - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$ty + 0.2}]
+    set left($net) [tcl::mathfunc::min {*}$xs]
+    track $ty $xs
 }
 
 # SUPPLY RAILS
@@ -393,17 +287,12 @@ foreach net {VDD VSS PD PDB OA PG} {
         set y [lindex $levels($net) 0]
         set layer metal2
     } else {
-        set x [expr {$left($net) + 0.2}]
+        set x $left($net)
         set y [lindex $levels($net) 0]
         set layer metal3
     }
-    box values [grid [expr {$x - 0.1}]] [grid [expr {$y - 0.1}]] [grid [expr {$x + 0.1}]] [grid [expr {$y + 0.1}]]
-    label $net center $layer
-    port make $number
+    label_pin $net $number $x $y $layer
     incr number
 }
 
-select top cell
-file mkdir build/layout
-gds write build/layout/roval_core.gds
-quit -noprompt
+write_cell roval_core

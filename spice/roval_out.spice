@@ -11,8 +11,4 @@ xndio VREF VREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=9 ad=0.58 as=0.58 pd=4.58 
 
 * PARK SWITCH
 xsref VREF PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* WIRE LOAD ESTIMATES
-cwref VREF VSS 20f
-cwpgh PGH VSS 15f ; half the PGH wire from the hold block
 .ends roval_out

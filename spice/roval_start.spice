@@ -9,8 +9,4 @@ xninv kick VREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 
 * KICK
 xnkick PG kick kx VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tens of uA at most
 xnen kx PDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; off in power-down
-
-* WIRE LOAD ESTIMATES
-cwkick kick VSS 3f
-cwpg PG VSS 15f ; a third of the PG and OA wire from the drawn core
 .ends roval_start

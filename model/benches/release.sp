@@ -2,6 +2,7 @@ ROVAL model: plain and hold rows released from power-down with every pin driven 
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $ROOT/spice/roval.spice
+.include $ROOT/spice/roval_wires.spice
 .options reltol=1e-4
 
 * ROWS
