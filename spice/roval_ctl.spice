@@ -54,19 +54,4 @@ xm28 smp_s PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 
 xm29 SMPB SMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; drives the dummy alone
 xm30 SMPB SMP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice the nfet
 
-* WIRE LOAD ESTIMATES
-cw1 pd_i VSS 1f
-cw2 pd_r VSS 1f
-cw3 bst_i VSS 1f
-cw4 PDA VSS 5f ; runs to every block
-cw5 PDB VSS 5f ; runs to every block
-cw6 BST VSS 2f
-cw7 ncore VSS 1f
-cw8 cpd_r VSS 1f
-cw9 sample_b VSS 1f
-cw10 CPDA VSS 5f ; runs to the core and the start-up
-cw11 CPDB VSS 5f ; runs to the core and the start-up
-cw12 SMP VSS 2f
-cw13 SMPB VSS 2f
-
 .ends
