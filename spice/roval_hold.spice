@@ -9,19 +9,13 @@ xdummy PGH SMPB PGH VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 * HOLD CAPACITOR
 * Tied to VDD, so the held quantity is the copies' VSG. 3 pF keeps about 1 pA of junction leakage
 * at ff, 85 C to a fraction of a millivolt per millisecond.
-xch chold VDD sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+xch1 chold VDD sky130_fd_pr__cap_mim_m3_1 w=27 l=27 ; two units, the MIM generator draws no side over 30 um
+xch2 chold VDD sky130_fd_pr__cap_mim_m3_1 w=27 l=27 ; 2.96 pF with xch1
 
 * ISOLATION RESISTOR
 * About 50 kOhm lets CH load PG only below the core loop's crossing, which keeps the loop's margin
 * near 64 degrees with the switch closed. Its time constant with CH is 0.15 us.
 xriso1 PGH riso VSS sky130_fd_pr__res_high_po w=0.69 l=51 ; two segments of 25 kOhm
-xriso2 riso chold VSS sky130_fd_pr__res_high_po w=0.69 l=51
+xriso2 riso chold VSS sky130_fd_pr__res_high_po w=0.69 l=51 ; drawn beside xriso1
 
-* WIRE LOAD ESTIMATES
-cwpg PG VSS 15f ; a third of the PG and OA wire from the drawn core
-cwpgh PGH VSS 10f
-cwriso riso VSS 3f
-cwchold chold VSS 5f
-cwsmp SMP VSS 2f
-cwsmpb SMPB VSS 2f
 .ends roval_hold
