@@ -27,8 +27,8 @@ xminvn boost boostb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 * copy whose drain swings as the boost fades moves the held node.
 xmbclose nbias boost nboost VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; gate charge only
 xmbsink1 nboost nbias nsink1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; three in series, 13 nA into 0.5 pF
-xmbsink2 nsink1 nbias nsink2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmbsink3 nsink2 nbias VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmbsink2 nsink1 nbias nsink2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; sink segment
+xmbsink3 nsink2 nbias VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; sink segment
 
 * BOOST TAIL
 xmbtail1 ntail nboost VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 7 units, 28 uA
@@ -42,8 +42,11 @@ xmbtail7 ntail nboost VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd
 * INPUT PAIR AND LOAD
 * The pair's gate is the largest load on VREF, which comes from a 1 uA diode, so a larger pair
 * slows the macro's wake and costs phase margin at small loads.
-xmin nind VREF ntail VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; 0.5 mV sigma, low VGS
-xmfb nfbd FB ntail VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; 0.5 mV sigma, low VGS
+* Each side is drawn as two halves in an ABBA quad.
+xmina nind VREF ntail VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; 0.5 mV sigma per side, low VGS
+xminb nind VREF ntail VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; half of the VREF side
+xmfba nfbd FB ntail VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; 0.5 mV sigma per side, low VGS
+xmfbb nfbd FB ntail VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; half of the FB side
 xmload nmirror nmirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; gain, 0.3 V VDS for the pair in boost
 xmout VBUF nmirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; gain, 0.3 V VDS for the pair in boost
 
@@ -51,8 +54,8 @@ xmout VBUF nmirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 p
 * nmirror follows VDD while VBUF does not, and the lvt pair's threshold moves with its VDS, so the
 * cascodes hold both drains together. The bias diode runs 1 uA from the tail and leaves the pair
 * 0.2 to 0.26 V of VDS, so it stays saturated with the boost tail on.
-xmcin nmirror vcas nind VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmcfb VBUF vcas nfbd VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmcin nmirror vcas nind VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; wide and short, small VGS
+xmcfb VBUF vcas nfbd VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; wide and short, small VGS
 xmcascopy dcas PGH VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; core mirror unit, 1 uA
 xsdcas vcas PD dcas VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long, leaks little in power-down
 xmcasdio vcas vcas ntail VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; dense, high VGS
@@ -70,12 +73,4 @@ xscas vcas PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 xstail ntail PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pair's gates are parked too
 xsout VBUF PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; parks 12 pF in 70 ns
 
-* WIRE LOAD ESTIMATES
-cwbias nbias VSS 3f
-cwboost nboost VSS 3f
-cwtail ntail VSS 5f
-cwmirror nmirror VSS 3f
-cwcas vcas VSS 3f
-cwout VBUF VSS 10f
-cwpgh PGH VSS 15f ; half the PGH wire from the hold block
 .ends roval_follower
