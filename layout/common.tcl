@@ -31,6 +31,13 @@ proc via1 {x y {long y}} {
     }
 }
 
+proc via3 {x y} {
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    foreach layer {metal3 metal4} {
+        rect $layer [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    }
+}
+
 proc via2 {x y} {
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
     rect metal2 [expr {$x - 0.14}] [expr {$y - 0.2}] [expr {$x + 0.14}] [expr {$y + 0.2}]
@@ -82,9 +89,14 @@ proc mos {inst device sizes} {
 proc place {name x y} {
     select cell $name
     lassign [select bbox] left bottom
-    move e [grid [expr {$x - $left}]]
-    move n [grid [expr {$y - $bottom}]]
+    shift [grid [expr {$x - $left}]] [grid [expr {$y - $bottom}]]
     select clear
+}
+
+# Magic does not take a move of zero as none, so a zero step is left out.
+proc shift {dx dy} {
+    if {$dx != 0} { move e $dx }
+    if {$dy != 0} { move n $dy }
 }
 
 # moves a generated device so that its ring's centre is at x, y
@@ -94,8 +106,7 @@ proc put {inst x y} {
     lassign $half($inst) hx hy
     lassign $origin($inst) ox oy
     select cell $inst
-    move e [grid [expr {$x - $hx - $ox}]]
-    move n [grid [expr {$y - $hy - $oy}]]
+    shift [grid [expr {$x - $hx - $ox}]] [grid [expr {$y - $hy - $oy}]]
     select clear
 }
 
@@ -160,4 +171,207 @@ proc to_track {inst terminal side ty} {
     riser $px $py $ty
     via2 $px $ty
     return $px
+}
+
+# ROWS AND CHANNELS
+# A script lists its rows from the bottom block B upwards in rows, each row's devices left to right
+# in row(NAME) as instance, device, sizes and pins, and the bottom block's pins in pins(B). A pin
+# is a terminal, its net and where it goes: u or d to a track in the channel above or below the
+# row, r to the row's own ring rail. A channel holds the tracks of the row above on top and those
+# of the row below underneath, so that stubs from the two rows never overlap.
+proc plan_tracks {} {
+    global rows row pins tracks
+    foreach name [lrange $rows 1 end] {
+        set pins($name) {}
+        foreach {inst device sizes terminals} $row($name) {
+            foreach {terminal net where} $terminals { lappend pins($name) $net $where }
+        }
+    }
+    for {set i 0} {$i < [llength $rows] - 1} {incr i} {
+        set tracks($i) {}
+        foreach {net where} $pins([lindex $rows [expr {$i + 1}]]) {
+            if {$where eq "d" && [lsearch $tracks($i) "hi $net"] < 0} { lappend tracks($i) "hi $net" }
+        }
+        foreach {net where} $pins([lindex $rows $i]) {
+            if {$where eq "u" && [lsearch $tracks($i) "lo $net"] < 0} { lappend tracks($i) "lo $net" }
+        }
+    }
+}
+
+# A single row, placed and finished from x, y, returns its right end and height.
+proc row_size {name} {
+    global row half
+    set width 0
+    set height 0
+    set previous 0
+    foreach {inst device sizes terminals} $row($name) {
+        lassign $half($inst) hx hy
+        if {$previous != 0 && $hy != $previous} { set width [expr {$width + 0.5}] }
+        set width [expr {$width + 2 * $hx}]
+        set height [expr {max($height, 2 * $hy)}]
+        set previous $hy
+    }
+    return [list $width $height]
+}
+
+proc place_row {name x y} {
+    global row half
+    set previous 0
+    foreach {inst device sizes terminals} $row($name) {
+        lassign $half($inst) hx hy
+        if {$previous != 0 && $hy != $previous} { set x [expr {$x + 0.5}] }
+        put $inst [expr {$x + $hx}] [expr {$y + $hy}]
+        finish $inst
+        set x [expr {$x + 2 * $hx}]
+        set previous $hy
+    }
+    return [list $x [lindex [row_size $name] 1]]
+}
+
+# Rows sit above the bottom block with their rings' bottoms aligned, and every device whose
+# centre is known by then is moved into place.
+proc place_rows {block_top block_right} {
+    global rows row half centre rail channel_top tracks track_pitch
+    set y [expr {$block_top + ([llength $tracks(0)] + 1) * $track_pitch + 0.4}]
+    for {set i 1} {$i < [llength $rows]} {incr i} {
+        set name [lindex $rows $i]
+        set x 0
+        set height 0
+        set previous 0
+        foreach {inst device sizes terminals} $row($name) {
+            lassign $half($inst) hx hy
+            if {$previous != 0 && $hy != $previous} { set x [expr {$x + 0.5}] }
+            set centre($inst) [list [expr {$x + $hx}] [expr {$y + $hy}]]
+            set x [expr {$x + 2 * $hx}]
+            set height [expr {max($height, 2 * $hy)}]
+            set previous $hy
+        }
+        set rail($name) [list $y $x]
+        set channel_top([expr {$i - 1}]) $y
+        if {$i < [llength $rows] - 1} {
+            set y [expr {$y + $height + ([llength $tracks($i)] + 1) * $track_pitch + 0.4}]
+        }
+    }
+    set rail(B) [list 0 $block_right]
+    foreach inst [array names centre] {
+        put $inst {*}$centre($inst)
+        finish $inst
+    }
+}
+
+proc track_y {channel side net} {
+    global tracks channel_top track_pitch
+    set index [lsearch $tracks($channel) "$side $net"]
+    return [expr {$channel_top($channel) - ($index + 1) * $track_pitch}]
+}
+
+proc pin {inst terminal net where row_index} {
+    global track_x
+    if {$where eq "r"} {
+        to_ring $inst $terminal
+        return
+    }
+    if {$where eq "u"} {
+        set channel $row_index
+        set side lo
+    } else {
+        set channel [expr {$row_index - 1}]
+        set side hi
+    }
+    lappend track_x($channel,$side,$net) [to_track $inst $terminal $where [track_y $channel $side $net]]
+}
+
+proc draw_pins {} {
+    global rows row
+    for {set i 1} {$i < [llength $rows]} {incr i} {
+        foreach {inst device sizes terminals} $row([lindex $rows $i]) {
+            foreach {terminal net where} $terminals { pin $inst $terminal $net $where $i }
+        }
+    }
+}
+
+# A net with tracks in more than one channel gets a riser of its own left of the rows, VSS and
+# VDD first. A net on both sides of one channel is joined in the first gap among that channel's
+# stubs near its pins.
+proc gap_near {channel x} {
+    global stubs
+    for {set step 0} {1} {incr step} {
+        foreach candidate [list [expr {$x + 0.1 * $step}] [expr {$x - 0.1 * $step}]] {
+            set clear 1
+            foreach stub $stubs($channel) {
+                if {abs($stub - $candidate) < 0.7} { set clear 0; break }
+            }
+            if {$clear} { return [grid $candidate] }
+        }
+    }
+}
+
+proc join_tracks {} {
+    global track_x levels channels stubs risers end_x left track_pitch
+    foreach key [array names track_x] {
+        lassign [split $key ,] channel side net
+        lappend levels($net) [track_y $channel $side $net]
+        lappend channels($net) $channel
+        lappend stubs($channel) {*}$track_x($key)
+    }
+    set risers {VSS VDD}
+    foreach net [lsort [array names channels]] {
+        if {[llength [lsort -unique $channels($net)]] > 1} { lappend risers $net }
+    }
+    set index 0
+    foreach net $risers {
+        set end_x($net) [expr {-1.2 - $index * $track_pitch}]
+        incr index
+    }
+    foreach net [array names channels] {
+        if {$net ni $risers && [llength $levels($net)] == 2} {
+            set channel [lindex $channels($net) 0]
+            set xs [concat $track_x($channel,hi,$net) $track_x($channel,lo,$net)]
+            set end_x($net) [gap_near $channel [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2}]]
+            lappend stubs($channel) $end_x($net)
+            riser $end_x($net) {*}$levels($net)
+        }
+    }
+    foreach key [array names track_x] {
+        lassign [split $key ,] channel side net
+        set ty [track_y $channel $side $net]
+        set xs $track_x($key)
+        if {[info exists end_x($net)]} {
+            lappend xs $end_x($net)
+            via2 $end_x($net) $ty
+        }
+        set left($net) [tcl::mathfunc::min {*}$xs]
+        track $ty $xs
+    }
+}
+
+# each row's ring rail on metal1, from its supply's riser to the row's right end
+proc supply_rails {pairs} {
+    global rail end_x levels
+    foreach {name net} $pairs {
+        lassign $rail($name) ry right
+        rect metal1 [expr {$end_x($net) - 0.2}] [expr {$ry - 0.15}] $right [expr {$ry + 0.15}]
+        via1 $end_x($net) $ry x
+        lappend levels($net) $ry
+    }
+}
+
+# Each riser runs a little below its lowest level, where a port label can sit. Other ports are
+# labelled on their join or at the left end of their track.
+proc finish_risers {} {
+    global risers end_x levels
+    foreach net $risers {
+        set low [expr {[tcl::mathfunc::min {*}$levels($net)] - 0.8}]
+        riser $end_x($net) $low [tcl::mathfunc::max {*}$levels($net)] 0.3
+    }
+}
+
+proc port_spot {net} {
+    global risers end_x levels left
+    if {$net in $risers} {
+        return [list $end_x($net) [expr {[tcl::mathfunc::min {*}$levels($net)] - 0.6}] metal2]
+    } elseif {[info exists end_x($net)]} {
+        return [list $end_x($net) [lindex $levels($net) 0] metal2]
+    }
+    return [list $left($net) [lindex $levels($net) 0] metal3]
 }

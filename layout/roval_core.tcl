@@ -2,9 +2,7 @@ source layout/common.tcl
 start_cell roval_core
 
 # DEVICES BY ROW
-# Rows run from the bottom block B up to the mirror M, and each lists its devices left to right.
-# A pin is a terminal, its net and where it goes: u or d to a track in the channel above or
-# below the row, r to the row's own ring rail.
+# Rows run from the bottom block B up to the mirror M.
 set rows {B N2 N1 P M}
 set row(N2) {
     xsva    nfet_01v8     {w 0.42 l 1}    {d va u g PD u s VSS r}
@@ -74,24 +72,8 @@ for {set i 0} {$i < 9} {incr i} {
 }
 
 # TRACKS
-# A channel holds the tracks of the row above on top and those of the row below underneath,
-# so that stubs from the two rows never overlap.
 set pins(B) {va u eb u vb u n2 u}
-foreach name [lrange $rows 1 end] {
-    set pins($name) {}
-    foreach {inst device sizes terminals} $row($name) {
-        foreach {terminal net where} $terminals { lappend pins($name) $net $where }
-    }
-}
-for {set i 0} {$i < [llength $rows] - 1} {incr i} {
-    set tracks($i) {}
-    foreach {net where} $pins([lindex $rows [expr {$i + 1}]]) {
-        if {$where eq "d" && [lsearch $tracks($i) "hi $net"] < 0} { lappend tracks($i) "hi $net" }
-    }
-    foreach {net where} $pins([lindex $rows $i]) {
-        if {$where eq "u" && [lsearch $tracks($i) "lo $net"] < 0} { lappend tracks($i) "lo $net" }
-    }
-}
+plan_tracks
 
 # BOTTOM BLOCK
 # Pnp array, resistor and MOS capacitor, with their guard rings on one VSS bus at y = 0.
@@ -139,65 +121,15 @@ set block_right [expr {$res_x + $rx + 1.5 + 2 * $cx}]
 set block_top [expr {2 * $ry}]
 
 # ROW PLACEMENT
-set y [expr {$block_top + ([llength $tracks(0)] + 1) * $track_pitch + 0.4}]
-for {set i 1} {$i < [llength $rows]} {incr i} {
-    set name [lindex $rows $i]
-    set x 0
-    set height 0
-    set previous 0
-    foreach {inst device sizes terminals} $row($name) {
-        lassign $half($inst) hx hy
-        if {$previous != 0 && $hy != $previous} { set x [expr {$x + 0.5}] }
-        set centre($inst) [list [expr {$x + $hx}] [expr {$y + $hy}]]
-        set x [expr {$x + 2 * $hx}]
-        set height [expr {max($height, 2 * $hy)}]
-        set previous $hy
-    }
-    set rail($name) [list $y $x]
-    set channel_top([expr {$i - 1}]) $y
-    if {$i < [llength $rows] - 1} {
-        set y [expr {$y + $height + ([llength $tracks($i)] + 1) * $track_pitch + 0.4}]
-    }
-}
-set rail(B) [list 0 $block_right]
-foreach inst [array names centre] {
-    put $inst {*}$centre($inst)
-    finish $inst
-}
+place_rows $block_top $block_right
 
 lassign $centre(xmbias) first
 lassign $centre(xma8) last
 set gate_y [gate_pad_y xmbias 1]
 rect metal1 [expr {$first - 1.98}] [expr {$gate_y - 0.115}] [expr {$last + 1.98}] [expr {$gate_y + 0.115}]
 
-proc track_y {channel side net} {
-    global tracks channel_top track_pitch
-    set index [lsearch $tracks($channel) "$side $net"]
-    return [expr {$channel_top($channel) - ($index + 1) * $track_pitch}]
-}
-
 # PINS
-proc pin {inst terminal net where row_index} {
-    global track_x
-    if {$where eq "r"} {
-        to_ring $inst $terminal
-        return
-    }
-    if {$where eq "u"} {
-        set channel $row_index
-        set side lo
-    } else {
-        set channel [expr {$row_index - 1}]
-        set side hi
-    }
-    lappend track_x($channel,$side,$net) [to_track $inst $terminal $where [track_y $channel $side $net]]
-}
-
-for {set i 1} {$i < [llength $rows]} {incr i} {
-    foreach {inst device sizes terminals} $row([lindex $rows $i]) {
-        foreach {terminal net where} $terminals { pin $inst $terminal $net $where $i }
-    }
-}
+draw_pins
 foreach {inst terminal net where} {xccomp g n2 u xccomp s VSS r xccomp d VSS r} {
     pin $inst $terminal $net $where 0
 }
@@ -210,88 +142,16 @@ foreach {net x y} [list va {*}$emitter(1,1) eb {*}$emitter(2,2) vb $pad(1) $top_
 }
 
 # RISERS AND TRACKS
-# A net with tracks in more than one channel gets a riser of its own left of the rows. A net on
-# both sides of one channel is joined in the first gap among that channel's stubs near its pins.
-proc gap_near {channel x} {
-    global stubs
-    for {set step 0} {1} {incr step} {
-        foreach candidate [list [expr {$x + 0.1 * $step}] [expr {$x - 0.1 * $step}]] {
-            set clear 1
-            foreach stub $stubs($channel) {
-                if {abs($stub - $candidate) < 0.7} { set clear 0; break }
-            }
-            if {$clear} { return [grid $candidate] }
-        }
-    }
-}
-
-foreach key [array names track_x] {
-    lassign [split $key ,] channel side net
-    lappend levels($net) [track_y $channel $side $net]
-    lappend channels($net) $channel
-    lappend stubs($channel) {*}$track_x($key)
-}
-set risers {VSS VDD}
-foreach net [lsort [array names channels]] {
-    if {[llength [lsort -unique $channels($net)]] > 1} { lappend risers $net }
-}
-set index 0
-foreach net $risers {
-    set end_x($net) [expr {-1.2 - $index * $track_pitch}]
-    incr index
-}
-foreach net [array names channels] {
-    if {$net ni $risers && [llength $levels($net)] == 2} {
-        set channel [lindex $channels($net) 0]
-        set xs [concat $track_x($channel,hi,$net) $track_x($channel,lo,$net)]
-        set end_x($net) [gap_near $channel [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2}]]
-        lappend stubs($channel) $end_x($net)
-        riser $end_x($net) {*}$levels($net)
-    }
-}
-foreach key [array names track_x] {
-    lassign [split $key ,] channel side net
-    set ty [track_y $channel $side $net]
-    set xs $track_x($key)
-    if {[info exists end_x($net)]} {
-        lappend xs $end_x($net)
-        via2 $end_x($net) $ty
-    }
-    set left($net) [tcl::mathfunc::min {*}$xs]
-    track $ty $xs
-}
+join_tracks
 
 # SUPPLY RAILS
-foreach {name net} {B VSS N2 VSS N1 VSS P VDD M VDD} {
-    lassign $rail($name) ry right
-    rect metal1 [expr {$end_x($net) - 0.2}] [expr {$ry - 0.15}] $right [expr {$ry + 0.15}]
-    via1 $end_x($net) $ry x
-    lappend levels($net) $ry
-}
+supply_rails {B VSS N2 VSS N1 VSS P VDD M VDD}
 
 # PORTS
-# Each riser runs a little below its lowest level, where a port label can sit. Other ports are
-# labelled on their join or at the left end of their track.
-foreach net $risers {
-    set low [expr {[tcl::mathfunc::min {*}$levels($net)] - 0.8}]
-    riser $end_x($net) $low [tcl::mathfunc::max {*}$levels($net)] 0.3
-}
+finish_risers
 set number 1
 foreach net {VDD VSS PD PDB OA PG} {
-    if {$net in $risers} {
-        set x $end_x($net)
-        set y [expr {[tcl::mathfunc::min {*}$levels($net)] - 0.6}]
-        set layer metal2
-    } elseif {[info exists end_x($net)]} {
-        set x $end_x($net)
-        set y [lindex $levels($net) 0]
-        set layer metal2
-    } else {
-        set x $left($net)
-        set y [lindex $levels($net) 0]
-        set layer metal3
-    }
-    label_pin $net $number $x $y $layer
+    label_pin $net $number {*}[port_spot $net]
     incr number
 }
 

@@ -1,19 +1,9 @@
 source layout/common.tcl
 start_cell roval_follower
 
-# via from metal3 to metal4, for the MIM's top plate
-proc via3 {x y} {
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    foreach layer {metal3 metal4} {
-        rect $layer [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    }
-}
-
 # DEVICES BY ROW
-# Rows run from the bottom block B up to the pfet row P, and each lists its devices left to right.
-# A pin is a terminal, its net and where it goes: u or d to a track in the channel above or
-# below the row, r to the row's own ring rail. The row T holds no devices and only gives P a
-# channel above it.
+# Rows run from the bottom block B up to the pfet row P. The row T holds no devices and only
+# gives P a channel above it.
 # A gate shorter than 1 um has its via beside the left terminal, so that terminal always leaves
 # in the other direction. Source and drain are swapped where that needs it.
 set rows {B N2 N1 P T}
@@ -81,8 +71,6 @@ set sink {w 0.42 l 16}
 set track_pitch 0.8
 
 # DEVICE CELLS
-# The sinks come first. A device generated at the first spot and placed at x = 0 would need a
-# move of zero, which Magic does not take as one.
 foreach inst {xmbsink1 xmbsink2 xmbsink3} { mos $inst nfet_01v8 $sink }
 foreach name $rows {
     foreach {inst device sizes terminals} $row($name) { mos $inst $device $sizes }
@@ -90,24 +78,8 @@ foreach name $rows {
 generate xcmin cap_mim_m3_1 {w 28 l 28}
 
 # TRACKS
-# A channel holds the tracks of the row above on top and those of the row below underneath,
-# so that stubs from the two rows never overlap.
 set pins(B) {VBUF u nbias u nboost u}
-foreach name [lrange $rows 1 end] {
-    set pins($name) {}
-    foreach {inst device sizes terminals} $row($name) {
-        foreach {terminal net where} $terminals { lappend pins($name) $net $where }
-    }
-}
-for {set i 0} {$i < [llength $rows] - 1} {incr i} {
-    set tracks($i) {}
-    foreach {net where} $pins([lindex $rows [expr {$i + 1}]]) {
-        if {$where eq "d" && [lsearch $tracks($i) "hi $net"] < 0} { lappend tracks($i) "hi $net" }
-    }
-    foreach {net where} $pins([lindex $rows $i]) {
-        if {$where eq "u" && [lsearch $tracks($i) "lo $net"] < 0} { lappend tracks($i) "lo $net" }
-    }
-}
+plan_tracks
 
 # BOTTOM BLOCK
 # Cmin with its metal3 bottom plate on VSS. The three boost sinks are stacked under the plate,
@@ -128,61 +100,9 @@ set block_right $mim_right
 # Metal3 must stay 1.34 um from the MIM's top plate, so the first channel starts higher.
 set block_top [expr {$mim_top + 0.4}]
 
-# ROW PLACEMENT
-set y [expr {$block_top + ([llength $tracks(0)] + 1) * $track_pitch + 0.4}]
-for {set i 1} {$i < [llength $rows]} {incr i} {
-    set name [lindex $rows $i]
-    set x 0
-    set height 0
-    set previous 0
-    foreach {inst device sizes terminals} $row($name) {
-        lassign $half($inst) hx hy
-        if {$previous != 0 && $hy != $previous} { set x [expr {$x + 0.5}] }
-        set centre($inst) [list [expr {$x + $hx}] [expr {$y + $hy}]]
-        set x [expr {$x + 2 * $hx}]
-        set height [expr {max($height, 2 * $hy)}]
-        set previous $hy
-    }
-    set rail($name) [list $y $x]
-    set channel_top([expr {$i - 1}]) $y
-    if {$i < [llength $rows] - 1} {
-        set y [expr {$y + $height + ([llength $tracks($i)] + 1) * $track_pitch + 0.4}]
-    }
-}
-set rail(B) [list 0 $block_right]
-foreach inst [array names centre] {
-    put $inst {*}$centre($inst)
-    finish $inst
-}
-
-proc track_y {channel side net} {
-    global tracks channel_top track_pitch
-    set index [lsearch $tracks($channel) "$side $net"]
-    return [expr {$channel_top($channel) - ($index + 1) * $track_pitch}]
-}
-
-# PINS
-proc pin {inst terminal net where row_index} {
-    global track_x
-    if {$where eq "r"} {
-        to_ring $inst $terminal
-        return
-    }
-    if {$where eq "u"} {
-        set channel $row_index
-        set side lo
-    } else {
-        set channel [expr {$row_index - 1}]
-        set side hi
-    }
-    lappend track_x($channel,$side,$net) [to_track $inst $terminal $where [track_y $channel $side $net]]
-}
-
-for {set i 1} {$i < [llength $rows]} {incr i} {
-    foreach {inst device sizes terminals} $row([lindex $rows $i]) {
-        foreach {terminal net where} $terminals { pin $inst $terminal $net $where $i }
-    }
-}
+# ROW PLACEMENT AND PINS
+place_rows $block_top $block_right
+draw_pins
 
 # SINK CHAIN
 # From nboost on the top sink's right terminal through each sink in turn, joined on alternate
@@ -207,64 +127,10 @@ via3 $vbuf_x $vbuf_y
 lappend track_x(0,lo,VBUF) $vbuf_x
 
 # RISERS AND TRACKS
-# A net with tracks in more than one channel gets a riser of its own left of the rows. A net on
-# both sides of one channel is joined in the first gap among that channel's stubs near its pins.
-proc gap_near {channel x} {
-    global stubs
-    for {set step 0} {1} {incr step} {
-        foreach candidate [list [expr {$x + 0.1 * $step}] [expr {$x - 0.1 * $step}]] {
-            set clear 1
-            foreach stub $stubs($channel) {
-                if {abs($stub - $candidate) < 0.7} { set clear 0; break }
-            }
-            if {$clear} { return [grid $candidate] }
-        }
-    }
-}
-
-foreach key [array names track_x] {
-    lassign [split $key ,] channel side net
-    lappend levels($net) [track_y $channel $side $net]
-    lappend channels($net) $channel
-    lappend stubs($channel) {*}$track_x($key)
-}
-set risers {VSS VDD}
-foreach net [lsort [array names channels]] {
-    if {[llength [lsort -unique $channels($net)]] > 1} { lappend risers $net }
-}
-set index 0
-foreach net $risers {
-    set end_x($net) [expr {-1.2 - $index * $track_pitch}]
-    incr index
-}
-foreach net [array names channels] {
-    if {$net ni $risers && [llength $levels($net)] == 2} {
-        set channel [lindex $channels($net) 0]
-        set xs [concat $track_x($channel,hi,$net) $track_x($channel,lo,$net)]
-        set end_x($net) [gap_near $channel [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2}]]
-        lappend stubs($channel) $end_x($net)
-        riser $end_x($net) {*}$levels($net)
-    }
-}
-foreach key [array names track_x] {
-    lassign [split $key ,] channel side net
-    set ty [track_y $channel $side $net]
-    set xs $track_x($key)
-    if {[info exists end_x($net)]} {
-        lappend xs $end_x($net)
-        via2 $end_x($net) $ty
-    }
-    set left($net) [tcl::mathfunc::min {*}$xs]
-    track $ty $xs
-}
+join_tracks
 
 # SUPPLY RAILS
-foreach {name net} {B VSS N2 VSS N1 VSS P VDD} {
-    lassign $rail($name) ry right
-    rect metal1 [expr {$end_x($net) - 0.2}] [expr {$ry - 0.15}] $right [expr {$ry + 0.15}]
-    via1 $end_x($net) $ry x
-    lappend levels($net) $ry
-}
+supply_rails {B VSS N2 VSS N1 VSS P VDD}
 
 # Metal3 straps along the bottom and top edges carry VSS and VDD across the whole cell. The
 # bottom one runs into Cmin's bottom plate.
@@ -281,32 +147,14 @@ foreach net {VSS VDD} {
 rect metal3 0 -0.4 $mim_right 0.2
 
 # PORTS
-# Each riser runs a little below its lowest level, where a port label can sit. Other ports are
-# labelled on their join or at the left end of their track.
-foreach net $risers {
-    set low [expr {[tcl::mathfunc::min {*}$levels($net)] - 0.8}]
-    riser $end_x($net) $low [tcl::mathfunc::max {*}$levels($net)] 0.3
-}
+finish_risers
 set number 1
 foreach net {VDD VSS PD PDB BST PGH VREF FB VBUF} {
     if {$net in {VDD VSS}} {
-        set x [expr {$cell_left + 0.3}]
-        set y $strap($net)
-        set layer metal3
-    } elseif {$net in $risers} {
-        set x $end_x($net)
-        set y [expr {[tcl::mathfunc::min {*}$levels($net)] - 0.6}]
-        set layer metal2
-    } elseif {[info exists end_x($net)]} {
-        set x $end_x($net)
-        set y [lindex $levels($net) 0]
-        set layer metal2
+        label_pin $net $number [expr {$cell_left + 0.3}] $strap($net) metal3
     } else {
-        set x $left($net)
-        set y [lindex $levels($net) 0]
-        set layer metal3
+        label_pin $net $number {*}[port_spot $net]
     }
-    label_pin $net $number $x $y $layer
     incr number
 }
 

@@ -15,13 +15,6 @@ proc bare {inst device sizes x y} {
     return [list $x [expr {$y - $w / 2 - 0.275}]]
 }
 
-proc via3 {x y} {
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    foreach layer {metal3 metal4} {
-        rect $layer [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    }
-}
-
 # PLACEMENT
 # CH is two MIM units stacked on one metal3 bottom plate at VDD. The isolation resistor stands
 # beside them, its ring just clear of the capm edge, and the switch row sits under the resistor.

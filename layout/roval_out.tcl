@@ -2,8 +2,7 @@ source layout/common.tcl
 start_cell roval_out
 
 # DEVICES BY ROW
-# The copy sits between two dummies in the orientation of the core's mirror units. Pins as in the
-# core: u or d to a track above or below the row, r to the row's own ring rail.
+# The copy sits between two dummies in the orientation of the core's mirror units.
 set row(N) {
     xndio   nfet_01v8 {w 2 l 9}       {d VREF u g VREF u s VSS r}
     xsref   nfet_01v8 {w 0.42 l 0.15} {d VREF u g PD u s VSS r}
@@ -22,27 +21,11 @@ foreach name {N P} {
 }
 
 # ROW PLACEMENT
-proc place_row {name y} {
-    global row half
-    set x 0
-    set previous 0
-    set height 0
-    foreach {inst device sizes terminals} $row($name) {
-        lassign $half($inst) hx hy
-        if {$previous != 0 && $hy != $previous} { set x [expr {$x + 0.5}] }
-        put $inst [expr {$x + $hx}] [expr {$y + $hy}]
-        finish $inst
-        set x [expr {$x + 2 * $hx}]
-        set height [expr {max($height, 2 * $hy)}]
-        set previous $hy
-    }
-    return [list $x $height]
-}
-lassign [place_row N 0] right_n height_n
+lassign [place_row N 0 0] right_n height_n
 set lower(VREF) [expr {$height_n + 2 * $track_pitch + 0.4}]
 set lower(PD) [expr {$height_n + $track_pitch + 0.4}]
 set y_p [expr {$height_n + 3 * $track_pitch + 0.4}]
-lassign [place_row P $y_p] right_p height_p
+lassign [place_row P 0 $y_p] right_p height_p
 set top_p [expr {$y_p + $height_p}]
 set upper(PGH) [expr {$top_p + $track_pitch}]
 set upper(dcopy) [expr {$top_p + 2 * $track_pitch}]

@@ -21,34 +21,6 @@ foreach name {P N} {
 }
 
 # ROW PLACEMENT
-proc row_size {name} {
-    global row half
-    set width 0
-    set height 0
-    set previous 0
-    foreach {inst device sizes terminals} $row($name) {
-        lassign $half($inst) hx hy
-        if {$previous != 0 && $hy != $previous} { set width [expr {$width + 0.5}] }
-        set width [expr {$width + 2 * $hx}]
-        set height [expr {max($height, 2 * $hy)}]
-        set previous $hy
-    }
-    return [list $width $height]
-}
-
-proc place_row {name x y} {
-    global row half
-    set previous 0
-    foreach {inst device sizes terminals} $row($name) {
-        lassign $half($inst) hx hy
-        if {$previous != 0 && $hy != $previous} { set x [expr {$x + 0.5}] }
-        put $inst [expr {$x + $hx}] [expr {$y + $hy}]
-        finish $inst
-        set x [expr {$x + 2 * $hx}]
-        set previous $hy
-    }
-}
-
 lassign [row_size P] right height_p
 lassign [row_size N] width_n height_n
 set y_p [expr {$height_n + ([llength $channel] + 1) * $track_pitch + 0.4}]
