@@ -189,3 +189,20 @@ PGH in power-down
 -----------------
 
 When PD opens the copies' drain switches, each copy's drain rises to VDD and its channel charge changes, so PGH rises by 6 to 11 mV through power-down. The charge comes back when the copies conduct again at the next release, and PGH returns to within 0.1 mV of its value before power-down. hold_err includes what is left of it.
+
+Drawing the leaves
+------------------
+
+These were met while the five other leaves were drawn. Each was found by the leaf's own configuration (Magic's full rules, the kit's KLayout deck or LVS) unless it says otherwise.
+
+- A gate shorter than 1 um takes its via beside its left terminal. Where that terminal's stub left in the same direction as the gate's, the two metal2 pieces were 0.11 um apart against 0.14 um (met2.2). In the follower the left terminal now leaves the other way, with source and drain swapped where needed, so its pfet row needs a channel above it. In the control block each gate via sits 0.15 um further out.
+- The kit's rings are 1.58 um wide around an nfet_01v8 of 0.15 um and 1.78 um around a pfet_01v8 of 0.35 um. With the control block's pfets abutted, its nfets' taps came 0.03 um apart (difftap.3, 0.27 um). Its columns are spaced 0.44 um further apart.
+- Two 0.35 um pfet rings side by side put their rail contacts closer than 0.19 um (mcon.2). The follower keeps those switches apart in its row.
+- Two generated devices cannot share one contact column. With the hold's switch (0.84 um) beside its dummy (0.42 um) at 0.73 um pitch, the gate heads and contact cuts collided (licon.2, mcon.2). The dummy now sits at 0.8 um pitch, joined to the switch's PGH side by a 0.07 um diffusion strip and a metal1 bridge.
+- Metal3 must keep 1.34 um from a MIM's capm (Magic) and 1.2 um from its bottom plate (capm.2b_a in KLayout). The hold reaches CH's top plates on metal4 from a via stack below the plate, and the follower's first channel starts 0.4 um above Cmin.
+- Magic takes `move e 0` as a move, not as none. A device that needed a zero step landed about 255 um above its row in the first follower. `shift` in `layout/common.tcl` now leaves out zero steps.
+- Magic's extraction counts each MIM unit's metal4 top plate over its metal3 bottom plate as wiring, about 65 fF per 27 um unit, on top of the device. The extracted CH is 3.09 pF at typ against 2.96 pF drawn. We keep the drawn value, so the hold's leakage droop reads slightly low and the core loop sees slightly more load. The generator's `ccov` option, which might avoid it, was not tried.
+- Magic gives the dummy's source the whole shared PGH diffusion (0.52 um²) and still gives each drain its own 0.20 um², so the extracted PGH junction is 0.91 um². The leakage into PGH at fast, 85 C (1.8 pA) is therefore pessimistic.
+- The first drawing of the ungated-kick fault took the enable's gate to a VDD track of a single via, whose metal3 was under the 0.24 um² minimum area. The fault's gate now rises on metal2 straight to the VDD rail, and the faulty drawing is clean in both decks.
+- With a 0.8 um track pitch the start-up came to 413 um² against its 400 um² budget, because its two 20 um pfets set its width. Its channel now uses a 0.7 um pitch, which keeps metal3 at its 0.3 um spacing, and the cell is 392 um².
+- Moving the row procedures into `layout/common.tcl` first dropped the 0.5 um step between rings of different heights in the output branch and the start-up. An XOR of each leaf's GDS against the one drawn before the move found it, and after the fix the six GDS files are identical to those before the move apart from the larger via3 pads in the follower.
