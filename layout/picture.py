@@ -60,7 +60,7 @@ while not iterator.at_end():
     iterator.next()
 
 view.zoom_fit()
-view.save_image(png, 900, 960)
+view.save_image(png, 900, 700)
 
 # SOURCE TAG
 # The script's name goes into a tEXt chunk just ahead of IEND.
