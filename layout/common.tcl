@@ -198,55 +198,49 @@ proc plan_tracks {} {
     }
 }
 
-# A single row, placed and finished from x, y, returns its right end and height.
-proc row_size {name} {
+# Devices of a row side by side from x, their rings' bottoms at y, with 0.5 um between rings of
+# different heights. Returns each device's centre, the row's right end and its height.
+proc row_centres {name x y} {
     global row half
-    set width 0
+    set centres {}
     set height 0
     set previous 0
     foreach {inst device sizes terminals} $row($name) {
         lassign $half($inst) hx hy
-        if {$previous != 0 && $hy != $previous} { set width [expr {$width + 0.5}] }
-        set width [expr {$width + 2 * $hx}]
+        if {$previous != 0 && $hy != $previous} { set x [expr {$x + 0.5}] }
+        lappend centres $inst [expr {$x + $hx}] [expr {$y + $hy}]
+        set x [expr {$x + 2 * $hx}]
         set height [expr {max($height, 2 * $hy)}]
         set previous $hy
     }
+    return [list $centres $x $height]
+}
+
+proc row_size {name} {
+    lassign [row_centres $name 0 0] - width height
     return [list $width $height]
 }
 
+# a single row, placed and finished; returns its right end and height
 proc place_row {name x y} {
-    global row half
-    set previous 0
-    foreach {inst device sizes terminals} $row($name) {
-        lassign $half($inst) hx hy
-        if {$previous != 0 && $hy != $previous} { set x [expr {$x + 0.5}] }
-        put $inst [expr {$x + $hx}] [expr {$y + $hy}]
+    lassign [row_centres $name $x $y] centres right height
+    foreach {inst cx cy} $centres {
+        put $inst $cx $cy
         finish $inst
-        set x [expr {$x + 2 * $hx}]
-        set previous $hy
     }
-    return [list $x [lindex [row_size $name] 1]]
+    return [list $right $height]
 }
 
-# Rows sit above the bottom block with their rings' bottoms aligned, and every device whose
-# centre is known by then is moved into place.
+# Rows sit above the bottom block, and every device whose centre is known by then is moved into
+# place.
 proc place_rows {block_top block_right} {
-    global rows row half centre rail channel_top tracks track_pitch
+    global rows centre rail channel_top tracks track_pitch
     set y [expr {$block_top + ([llength $tracks(0)] + 1) * $track_pitch + 0.4}]
     for {set i 1} {$i < [llength $rows]} {incr i} {
         set name [lindex $rows $i]
-        set x 0
-        set height 0
-        set previous 0
-        foreach {inst device sizes terminals} $row($name) {
-            lassign $half($inst) hx hy
-            if {$previous != 0 && $hy != $previous} { set x [expr {$x + 0.5}] }
-            set centre($inst) [list [expr {$x + $hx}] [expr {$y + $hy}]]
-            set x [expr {$x + 2 * $hx}]
-            set height [expr {max($height, 2 * $hy)}]
-            set previous $hy
-        }
-        set rail($name) [list $y $x]
+        lassign [row_centres $name 0 $y] centres right height
+        foreach {inst cx cy} $centres { set centre($inst) [list $cx $cy] }
+        set rail($name) [list $y $right]
         set channel_top([expr {$i - 1}]) $y
         if {$i < [llength $rows] - 1} {
             set y [expr {$y + $height + ([llength $tracks($i)] + 1) * $track_pitch + 0.4}]
