@@ -7,7 +7,7 @@ The output copy and the follower's bias copies run from PGH, a held copy of the 
 
 The macro runs from 1.62 to 1.98 V and 0 to 85 C. Offsets are untrimmed.
 
-Figures come from the runs below, all made on 2026-12-25. Runs K and L are the sign-off of the design as delivered.
+Figures come from the runs below, all made on 2026-12-25. Run Q is the sign-off of the design as delivered, with every leaf drawn and extracted.
 
 .. list-table::
    :header-rows: 1
@@ -17,25 +17,22 @@ Figures come from the runs below, all made on 2026-12-25. Runs K and L are the s
      - command
      - sources
    * - K
-     - ``.ci/run`` with an empty HOME, whose ``signoff run signoff/roval.toml`` gave SIGNOFF PASS
+     - ``.ci/run`` with an empty HOME, whose ``signoff run signoff/roval.toml`` gave SIGNOFF PASS, the core extracted and the other five leaves on their schematics
      - clean clone of d8b760a
-   * - L
-     - the same ``.ci/run``, whose ``signoff run signoff/roval_core.toml`` gave SIGNOFF PASS
-     - clean clone of d8b760a
-   * - M
+   * - Q
+     - ``.ci/run`` with an empty HOME, whose seven sign-off runs (``signoff/roval.toml`` and the six leaves' configurations) gave SIGNOFF PASS
+     - clean clone of b1924f5
+   * - S
      - ``make crossings``, which wrote ``doc/crossings.rst``
-     - clean clone of d8b760a
-   * - N
+     - clean clone of 351db90, whose circuits are those of b1924f5
+   * - T
      - ``make wake-cycles``, which wrote ``doc/wake_cycles.rst``
-     - 591f57e, whose circuit is that of d8b760a
-   * - P
-     - ``.ci/run`` with an empty HOME, whose two sign-off runs gave SIGNOFF PASS with every figure within 0.1% of runs K and L, apart from model_retention_current at typ (0.20%)
-     - clean clone of b7bb248
+     - clean clone of 351db90
 
 Each figure says where it comes from:
 
-- macro: the whole macro in ngspice with the kit's models, the PTAT core extracted from its layout (capacitance only) and the other five leaves from their schematics with estimated wire loads and junction areas. Signoff prints these rows as "met on the schematic", because five of the six leaves are not drawn.
-- core, extracted: the drawn core alone, from its layout.
+- macro: the whole macro in ngspice with the kit's models, every leaf extracted from its layout (capacitance only), with estimated wires between the leaves until the top level is drawn.
+- leaf, extracted: one drawn leaf alone, from its layout, in its own configuration.
 - model: the Python model of ``model/roval.py``, with its parameters from block benches run at the same corner.
 - RTL: the sequencer's SystemVerilog in Icarus, or routed by OpenROAD.
 
@@ -149,12 +146,12 @@ The static rules are these:
 - ``retain`` and ``refresh_rows`` are taken on every clock edge while PD is high, so they must be static for the two cycles before PD falls. A change while PD is low waits for the next power-down.
 - PD must stay high over at least two clock edges, so that CORE and SAMPLE can show the next row. After a shorter one the next row may start with CORE high and SAMPLE low, and it then counts as a hold row.
 
-All benches use ``wake_cycles = 40``, which puts READY 2.45 to 2.5 us after release in a plain or hold row and 3.5 us after release in a refresh row. The least value that keeps the READY error within 7 mV at every corner and over the 30 mismatch samples at typ is 21 (run N, ``doc/wake_cycles.rst``). There the worst error is 6.24 mV over the samples, 0.76 mV inside the limit, while at 20 it is 8.32 mV. At 24 the worst is 3.29 mV, so we recommend at least 24.
+All benches use ``wake_cycles = 40``, which puts READY 2.45 to 2.5 us after release in a plain or hold row and 3.5 us after release in a refresh row. The least value that keeps the READY error within 7 mV at every corner and over the 30 mismatch samples at typ, with every leaf extracted, is 21 (run T, ``doc/wake_cycles.rst``). There the worst error is 6.45 mV over the samples, 0.55 mV inside the limit, while at 20 it is 7.19 mV at slow. At 24 the worst is 2.80 mV, so we recommend at least 24.
 
 Specification
 -------------
 
-Every row of the specification, from run K unless it says otherwise. The rows of the specification run in plain mode.
+Every row of the specification, from run Q. The rows of the specification run in plain mode.
 
 .. list-table::
    :header-rows: 1
@@ -175,36 +172,36 @@ Every row of the specification, from run K unless it says otherwise. The rows of
    * - VREF peak-to-peak, 0 to 85 C (vref_drift)
      - at most 15 mV
      - 1.09 mV
-     - 3.14 mV
+     - 3.16 mV
      - 3.33 mV
      - macro
-   * - the same, core alone (core_drift, run L)
+   * - the same, core alone (core_drift)
      - at most 15 mV
      - 1.09 mV
-     - 3.14 mV
-     - 3.33 mV
-     - core, extracted
+     - 3.16 mV
+     - 3.34 mV
+     - leaf, extracted
    * - sigma of VBUF, 30 mismatch samples (vbuf_sigma)
      - at most 10 mV
-     - 3.75 mV
+     - 3.18 mV
      -
      -
-     - macro, schematic mismatch
+     - macro, mismatch samples
    * - release to VBUF within 7 mV, 10 pF (wake)
      - at most 5 us
-     - 1.49 us
-     - 1.53 us
-     - 1.40 us
+     - 1.52 us
+     - 1.57 us
+     - 1.44 us
      - macro
    * - follower phase margin, 1 to 20 pF, least (follower_pm)
      - at least 55 deg
-     - 65.3 deg
-     - 66.4 deg
-     - 64.0 deg
+     - 65.44 deg
+     - 66.54 deg
+     - 64.21 deg
      - macro
    * - settled active current, boost off (idd_active)
      - at most 50 uA
-     - 28.2 uA
+     - 28.20 uA
      -
      -
      - macro
@@ -212,7 +209,7 @@ Every row of the specification, from run K unless it says otherwise. The rows of
      - at most 200 nA
      -
      -
-     - 1.90 nA
+     - 1.93 nA
      - macro
    * - VREF peak-to-peak at typ (vref_drift_typ, stretch)
      - at most 6 mV
@@ -222,9 +219,9 @@ Every row of the specification, from run K unless it says otherwise. The rows of
      - macro
    * - VBUF change over 1.62 to 1.98 V (line_reg, stretch)
      - at most 3 mV
-     - 0.88 mV
-     - 0.89 mV
-     - 1.10 mV
+     - 0.892 mV
+     - 0.898 mV
+     - 1.11 mV
      - macro
    * - VBUF through a duty-cycled frame (frame_vbuf)
      - 600 to 800 mV
@@ -234,27 +231,27 @@ Every row of the specification, from run K unless it says otherwise. The rows of
      - macro
    * - VBUF error from READY to power-down (frame_ready)
      - at most 7 mV
-     - 1.57 mV
-     - 1.11 mV
-     - 2.23 mV
+     - 1.49 mV
+     - 1.04 mV
+     - 2.11 mV
      - macro
    * - core loop phase margin (core_pm)
      - at least 55 deg
-     - 64.4 deg
-     - 64.2 deg
-     - 66.6 deg
+     - 64.35 deg
+     - 64.19 deg
+     - 66.43 deg
      - macro
    * - VREF after a slow ramp against after a release (startup)
      - at most 7 mV
-     - 0.0008 mV
-     - 0.0006 mV
-     - 0.0012 mV
+     - 0.0017 mV
+     - 0.0001 mV
+     - 0.0002 mV
      - macro
    * - model's VREF against the transistors', 0 to 85 C (model_curve)
      - at most 3 mV
-     - 0.09 mV
-     - 0.18 mV
-     - 0.33 mV
+     - 0.090 mV
+     - 0.185 mV
+     - 0.330 mV
      - model and macro
    * - sequencer bench failures (seq_bench)
      - 0
@@ -286,7 +283,7 @@ The sequencer's rows take no analog corner, and their figure is listed under typ
 Retention mode
 --------------
 
-These rows are the project's own, from run K. The retention bench runs a refresh row and two hold rows of 6 us, 1 us apart, with the sequencer acting and the clock running. Its hold error is the largest error of VBUF from READY to power-down in the hold rows against the refresh row's settled value, plus the droop that the leakage into PGH gives over the 1 ms age limit. That leakage is the current into PGH with the switch open, taken with gmin lowered to 1e-15 S in the deck, because ngspice's gmin alone would pass more than the kit's junctions. The abort bench powers down 0.3 us into a refresh window, while the kick still pulls PG, and judges the next row.
+These rows are the project's own, from run Q. The retention bench runs a refresh row and two hold rows of 6 us, 1 us apart, with the sequencer acting and the clock running. Its hold error is the largest error of VBUF from READY to power-down in the hold rows against the refresh row's settled value, plus the droop that the leakage into PGH gives over the 1 ms age limit. That leakage is the current into PGH with the switch open, taken with gmin lowered to 1e-15 S in the deck, because ngspice's gmin alone would pass more than the kit's junctions. The abort bench powers down 0.3 us into a refresh window, while the kick still pulls PG, and judges the next row.
 
 .. list-table::
    :header-rows: 1
@@ -299,29 +296,29 @@ These rows are the project's own, from run K. The retention bench runs a refresh
      - fast
    * - VBUF in hold rows against the refresh row, with 1 ms of droop, wake_cycles 40 and 63, worst (hold_err)
      - at most 7 mV
-     - 0.99 mV
-     - 0.51 mV
-     - 2.12 mV
+     - 0.738 mV
+     - 0.296 mV
+     - 2.08 mV
    * - release to VBUF within 7 mV in a hold row (hold_wake)
      - at most 5 us
-     - 0.71 us
-     - 0.83 us
-     - 0.61 us
+     - 0.760 us
+     - 0.888 us
+     - 0.642 us
    * - settled current in a hold row, boost off (hold_idd)
      - at most 15 uA
-     - 10.6 uA
+     - 10.57 uA
      -
      -
    * - power-down current with PGH held (hold_idd_pd)
      - at most 200 nA
      -
      -
-     - 2.16 nA
+     - 2.26 nA
    * - READY error of the row after an aborted refresh (hold_abort)
      - at most 7 mV
-     - 0.81 mV
-     - 0.49 mV
-     - 1.22 mV
+     - 0.698 mV
+     - 0.394 mV
+     - 1.09 mV
    * - the row after an aborted refresh runs the core (hold_abort_refresh)
      - 1
      - 1
@@ -329,29 +326,29 @@ These rows are the project's own, from run K. The retention bench runs a refresh
      - 1
    * - core loop phase margin, switch closed and CH joined (core_pm_refresh)
      - at least 55 deg
-     - 64.4 deg
-     - 64.2 deg
-     - 66.6 deg
+     - 64.35 deg
+     - 64.19 deg
+     - 66.43 deg
    * - READY error of every row with retain changed inside the rows (mode_ready)
      - at most 7 mV
-     - 0.81 mV
-     - 0.50 mV
-     - 1.33 mV
+     - 0.773 mV
+     - 0.480 mV
+     - 1.22 mV
    * - last hold row against the solved conducting state (hold_state)
      - at most 1.5 mV
-     - 0.57 mV
-     - 0.63 mV
-     - 0.57 mV
+     - 0.487 mV
+     - 0.554 mV
+     - 0.492 mV
    * - model's mean current over a refresh period against the transistors (model_retention_current)
      - at most 5%
-     - 0.22%
-     - 0.25%
-     - 0.24%
+     - 0.238%
+     - 0.141%
+     - 0.233%
    * - sample switch open before PG is lifted 10 mV at power-down (sample_opens_first)
      - at least 0 ns
-     - 2.72 ns
-     - 4.29 ns
-     - 1.96 ns
+     - 3.98 ns
+     - 6.58 ns
+     - 2.78 ns
 
 At fast the hold error holds 0.39 mV of droop, from 1.0 pA of leakage into 2.9 pF. At typ and slow the leakage is under 5 fA. The rest is the step that VBUF takes as the boost fades, the same as in a plain row.
 
@@ -376,143 +373,143 @@ The project's other rows hold the design review's fixes, the start-up and mismat
      - 528.3
    * - PTAT resistor's noise against 4kTR (resistor_noise)
      - 0.9 to 1.1
-     - 1.00
-     - 1.00
-     - 1.00
+     - 1.000
+     - 1.000
+     - 1.000
    * - least settled VDS of any stacked device (stack_vds)
      - at least 100 mV
-     - 207 mV
-     - 199 mV
-     - 154 mV
+     - 206.6 mV
+     - 199.5 mV
+     - 154.4 mV
    * - follower tail's VDS while boosted (boost_tail_vds)
      - at least 100 mV
-     - 122 mV
-     - 118 mV
-     - 132 mV
+     - 122.3 mV
+     - 117.5 mV
+     - 132.3 mV
    * - follower phase margin with BOOST high, 1 to 20 pF, least (follower_pm_boost)
      - at least 55 deg
-     - 70.6 deg
-     - 71.5 deg
-     - 71.5 deg
+     - 71.33 deg
+     - 72.40 deg
+     - 72.09 deg
    * - VREF after ramp and release against the solved state (startup_state)
      - at most 20 mV
-     - 0.0008 mV
-     - 0.0006 mV
-     - 0.0012 mV
+     - 0.0017 mV
+     - 0.0001 mV
+     - 0.0002 mV
    * - settled VBUF after a wake against the solved state (wake_state)
      - at most 20 mV
-     - 0.34 mV
-     - 0.41 mV
-     - 0.29 mV
+     - 0.406 mV
+     - 0.460 mV
+     - 0.364 mV
    * - VBUF at the end of the frame against the solved state (frame_state)
      - at most 20 mV
-     - 0.16 mV
-     - 0.23 mV
-     - 0.11 mV
+     - 0.213 mV
+     - 0.283 mV
+     - 0.163 mV
    * - VREF after the ramp, 30 mismatch samples (startup_ramp_mc)
      - 600 to 800 mV
-     - 726.9 to 736.6 mV
+     - 729.1 to 739.8 mV
      -
      -
    * - VREF after a release, 30 mismatch samples (startup_release_mc)
      - 600 to 800 mV
-     - 726.9 to 736.6 mV
+     - 729.1 to 739.8 mV
      -
      -
    * - VBUF error from READY, 30 mismatch samples (ready_err_mc)
      - at most 7 mV
-     - 1.06 to 2.00 mV
+     - 0.979 to 1.86 mV
      -
      -
    * - wake at 1.98 V (wake_slow_1v98)
      - at most 5 us
      -
-     - 1.99 us
+     - 2.02 us
      -
    * - boosted tail's VDS at 1.98 V (boost_tail_vds_slow_1v98)
      - at least 100 mV
      -
-     - 112 mV
+     - 111.7 mV
      -
    * - core loop phase margin at 1.98 V (core_pm_slow_1v98)
      - at least 55 deg
      -
-     - 63.2 deg
+     - 63.15 deg
      -
    * - least stack VDS at 1.62 V (stack_vds_fast_1v62)
      - at least 100 mV
      -
      -
-     - 154 mV
+     - 154.3 mV
 
 Curves
 ------
 
-The plots are generated by ``doc/plots.py`` (``make plots``) from the folder of run K, and the layout picture by ``layout/picture.py`` (``make picture``).
+The plots are generated by ``doc/plots.py`` (``make plots``) from the folder of run Q, and the layout picture by ``layout/picture.py`` (``make picture``).
 
 .. image:: vref_temp.png
 
-VREF against temperature at the three corners, from the model bench of run K: the macro's VREF (solid) and the model's (dashed).
+VREF against temperature at the three corners, from the model bench of run Q: the macro's VREF (solid) and the model's (dashed).
 
 .. image:: wake.png
 
-A wake at typ from the wake bench of run K, with the sequencer acting and ``wake_cycles = 40``. It is the first release after power-up, so CH starts empty. VBUF overshoots by about 125 mV after release and settles within 7 mV in 1.49 us, before READY.
+A wake at typ from the wake bench of run Q, with the sequencer acting and ``wake_cycles = 40``. It is the first release after power-up, so CH starts empty. VBUF overshoots by about 125 mV after release and settles within 7 mV in 1.52 us, before READY.
 
 .. image:: hold_row.png
 
-The first hold row of the retention bench of run K at typ. CORE and SAMPLE stay low, the core stays parked, and VBUF comes from the held PGH within 7 mV in 0.71 us. The supply current falls from about 38 uA with the boost towards the settled 10.6 uA as the boost fades.
+The first hold row of the retention bench of run Q at typ. CORE and SAMPLE stay low, the core stays parked, and VBUF comes from the held PGH within 7 mV in 0.76 us. The supply current falls from about 38 uA with the boost towards the settled 10.6 uA as the boost fades.
 
 .. image:: follower_loop.png
 
-The follower's loop gain with boost off at typ, from the follower_loop bench of run K.
+The follower's loop gain with boost off at typ, from the follower_loop bench of run Q.
 
 .. image:: vbuf_hist.png
 
-VBUF over the 30 mismatch samples of the offset bench of run K at typ.
+VBUF over the 30 mismatch samples of the offset bench of run Q at typ.
 
 .. image:: idd_period.png
 
-Mean supply current against row period in plain mode, from the model with its parameters from run K.
+Mean supply current against row period in plain mode, from the model with its parameters from run Q.
 
 .. image:: idd_refresh.png
 
-Mean supply current at typ against ``refresh_rows`` in both modes, with 20 us rows, 8 us active and ``wake_cycles = 40``, from the model with its parameters from run K. The 1 ms age limit allows at most 50 hold rows at this row period, so the curve is flat from 50 to 63.
+Mean supply current at typ against ``refresh_rows`` in both modes, with 20 us rows, 8 us active and ``wake_cycles = 40``, from the model with its parameters from run Q. The 1 ms age limit allows at most 50 hold rows at this row period, so the curve is flat from 50 to 63.
 
 Model
 -----
 
 ``model/roval.py`` reads its parameters from block benches that it runs at each corner through the kit's header: one pnp's VEB against current and temperature, the PTAT resistor against temperature, the diode nfet's VGS against current and temperature, the output copy's current against its drain voltage (finding R5), the spread of every matched device under the kit's mismatch, the follower's offset, bandwidth and slew rate with boost on and off, a release of the macro in plain and hold rows with its pins driven directly, the leakage into PGH with the switch open, and one refresh period with the sequencer acting. It solves VEB(8 I) - VEB(I / 8) = I R for the PTAT current, copies it at the ratio that the two drain voltages give, and takes VREF as the diode's VGS at that current. It then runs 4000 duty-cycled plain rows with mismatch drawn from the device spreads under a fixed seed, each released at a random clock phase, with a 20 us row period, 8 us from release to power-down and ``wake_cycles = 40``.
 
-The mean current of a row is its settled current over the active time, plus the charge of its start and of its boost and fade, plus the power-down current for the rest of the period. A refresh row draws as a plain row. Over one refresh period in retention mode the model's current is within 0.22 to 0.25% of the transistors' with the sequencer acting (model_retention_current, run K), and within 0.20% at typ in run P.
+The mean current of a row is its settled current over the active time, plus the charge of its start and of its boost and fade, plus the power-down current for the rest of the period. A refresh row draws as a plain row. Over one refresh period in retention mode the model's current is within 0.14 to 0.24% of the transistors' with the sequencer acting (model_retention_current, run Q).
 
 .. list-table::
    :header-rows: 1
    :widths: 46 18 18 18
 
-   * - figure (run K)
+   * - figure (run Q)
      - typ
      - slow
      - fast
    * - largest gap to the macro's VREF, 0 to 85 C
-     - 0.09 mV
-     - 0.18 mV
-     - 0.33 mV
+     - 0.090 mV
+     - 0.185 mV
+     - 0.330 mV
    * - VREF peak-to-peak, model (macro)
      - 1.09 (1.09) mV
-     - 3.10 (3.14) mV
+     - 3.10 (3.16) mV
      - 3.25 (3.33) mV
    * - sigma of VBUF, model at the corner (macro, 30 samples at typ)
-     - 2.87 (3.75) mV
+     - 2.87 (3.18) mV
      - 2.76 mV
      - 3.13 mV
    * - release to VBUF within 7 mV, worst row (macro)
-     - 1.48 (1.49) us
-     - 1.52 (1.53) us
-     - 1.39 (1.40) us
+     - 1.51 (1.52) us
+     - 1.56 (1.57) us
+     - 1.43 (1.44) us
    * - VBUF error from READY, worst row (macro, frame_ready)
-     - 1.35 (1.57) mV
-     - 0.91 (1.11) mV
-     - 1.98 (2.23) mV
+     - 1.29 (1.49) mV
+     - 0.85 (1.04) mV
+     - 1.88 (2.11) mV
    * - settled current, plain row (macro, idd_active at typ)
      - 28.2 (28.2) uA
      - 23.5 uA
@@ -522,21 +519,21 @@ The mean current of a row is its settled current over the active time, plus the 
      - 9.0 uA
      - 13.8 uA
    * - mean current over the retention bench's refresh period (macro)
-     - 29.49 (29.43) uA
-     - 25.98 (25.91) uA
-     - 37.29 (37.20) uA
+     - 29.91 (29.84) uA
+     - 26.23 (26.19) uA
+     - 37.80 (37.71) uA
    * - droop of VBUF after 1 ms of hold (macro's hold_err part)
-     - 0.001 (0.001) mV
+     - 0.002 (0.002) mV
      - 0.0004 (0.0004) mV
-     - 0.40 (0.39) mV
+     - 0.66 (0.65) mV
    * - noise at VBUF, 1 kHz to 10 MHz
-     - 136 uV rms
-     - 127 uV rms
-     - 155 uV rms
+     - 135 uV rms
+     - 126 uV rms
+     - 154 uV rms
 
-The model's VBUF sigma sits below the 30 samples' 3.75 mV. With 30 samples the sigma itself carries about 13% of scatter, and 100 samples of the offset bench on the same circuit gave 3.49 mV (a scratch run of the offset bench with ``--samples 100``), so part of the gap is the draw and part is mismatch that the model's device benches do not see.
+The model's VBUF sigma sits below the 30 samples' 3.18 mV. With 30 samples the sigma itself carries about 13% of scatter, and in run K, with five leaves on their schematics, the 30 samples gave 3.75 mV, while a scratch run of the offset bench with ``--samples 100`` on that circuit gave 3.49 mV, so part of the gap is the draw and part is mismatch that the model's device benches do not see.
 
-Mean supply current against row period, with 8 us active and ``wake_cycles = 40``, in plain mode and in retention mode with ``refresh_rows = 15`` (the age limit cuts the hold rows to 9 at 100 us and 4 at 200 us):
+Mean supply current against row period from the model with its parameters from run K, with 8 us active and ``wake_cycles = 40``, in plain mode and in retention mode with ``refresh_rows = 15`` (the age limit cuts the hold rows to 9 at 100 us and 4 at 200 us). Run Q moved the settled currents by less than 0.1 uA:
 
 .. list-table::
    :header-rows: 1
@@ -593,23 +590,109 @@ The model's wake takes the core's start and its step after BOOST falls from the 
 Layout
 ------
 
-.. image:: roval_core.png
+.. image:: roval_leaves.png
 
-Only ``roval_core`` is drawn, by ``layout/roval_core.tcl`` from the kit's device generators, and it is the same layout as before the retention mode. It is 76.6 by 83.7 um (6411.7 um2). Run L found no DRC error with Magic's full rules or the kit's KLayout deck, matched its 50 devices and 6 ports in LVS, and extracted 362 fF of wiring capacitance. The nine pnp form a 3x3 common centroid with the unit in the centre, the mirror's eight units, its 1x unit and the op-amp's bias unit lie in one row between two dummies, each side of the input pair is split into two halves in a common-centroid quad with its cascodes beside it, and the eight resistor segments lie side by side between two dummies. Run L checked no antenna or density rules and simulated no mismatch on the extracted core. roval_hold, with its 38 by 38 um MIM capacitor, and the other leaves are not drawn yet.
+The six leaves at one scale: roval_core, roval_follower and roval_hold on the top row, roval_ctl, roval_out and roval_start below. Each is drawn by its own short Magic script, ``layout/CELL.tcl``, from the kit's device generators, with the procedures that the scripts share in ``layout/common.tcl``. Every leaf has its ports labelled on metal in its top cell and its supplies reachable from its edge. The top level, which joins them with straight runs and straps, is not drawn yet.
 
-The sequencer through the kit's stock OpenROAD flow on sky130hd (run K, ``flow/run.sh``) uses 299 instances (232 cells, 44 of them flip-flops, and 67 tap cells) on a 90 by 90 um die. It routes with no DRC or antenna violation. Its worst slacks with a 5% derate are 36.26 ns setup and 0.445 ns hold at the slow Liberty corner (ss, 1.60 V, 100 C), and 38.74 ns setup and 0.154 ns hold at the fast one (ff, 1.95 V, -40 C).
+.. list-table::
+   :header-rows: 1
+   :widths: 14 46 8 12 10 10
+
+   * - leaf
+     - matching
+     - devices
+     - area (um2)
+     - budget (um2)
+     - wiring (fF)
+   * - roval_core
+     - 3x3 pnp common centroid with the unit in the centre, mirror units in one row with the 1x unit in the middle and a dummy at each end, each side of the pair split in a common-centroid quad beside its cascodes, the eight resistor segments between two dummies
+     - 50
+     - 6411.7
+     - 6,400
+     - 362
+   * - roval_follower
+     - pair halves in an ABBA quad with a cascode at each end, the two loads side by side, nine tail units between dummies with the normal tail's two about the centre, the two copies on PGH between dummies, Cmin one 28 um MIM with its bottom plate on VSS
+     - 40
+     - 5106.9
+     - 4,500
+     - 372
+   * - roval_hold
+     - switch and half-size dummy sharing the PGH diffusion, the two 25 kOhm segments side by side, CH as two 27 um MIM units (2.96 pF) with the top plates behind the 50 kOhm and the bottom plate on VDD, VSS between PGH and the logic pins
+     - 6
+     - 1840.2
+     - 2,200
+     - 169
+   * - roval_ctl
+     - an nfet row and a pfet row on shared gate lines
+     - 30
+     - 344.1
+     - 600
+     - 70
+   * - roval_out
+     - the copy between two dummies in the orientation of the core's mirror units, the long diode beside the park switch
+     - 4
+     - 268.2
+     - 500
+     - 31
+   * - roval_start
+     - the two 20 um pfets side by side, the nfets under the inverter's output
+     - 5
+     - 391.6
+     - 400
+     - 48
+
+In run Q every leaf is clean in Magic's full rules and the kit's KLayout deck and matches its schematic in LVS. Devices are counted as LVS matches them, after parallel devices are merged and tied-off dummies dropped, and wiring is the capacitance-only extraction. The follower is 13% over its budget, because its 44 um pfet row sets its width. Magic counts about 65 fF between each MIM unit's top and bottom plates on top of the device, so the hold's extracted CH is 3.09 pF at typ against 2.96 pF drawn. Run Q checked no antenna or density rules, because signoff runs no antenna rules and fill belongs to the chip in which the macro is placed.
+
+Each leaf is signed off in its own configuration by a bench of the block alone, fed through the impedance of the stage that drives it and loaded by the stage it drives (run Q).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 16 12 12 12
+
+   * - row
+     - limit
+     - typ
+     - slow
+     - fast
+   * - follower phase margin, boost off, 1 to 20 pF, follower alone (follower_pm)
+     - at least 55 deg
+     - 65.11 deg
+     - 66.23 deg
+     - 63.83 deg
+   * - held VSG 1 ms after the switch opens, charge step plus leakage (hold_vsg_err)
+     - at most 1 mV
+     - 0.019 mV
+     - 0.011 mV
+     - 0.679 mV
+   * - SMP open before CPDA or CPDB moves at a PD rise (ctl_smp_lead)
+     - at least 0 ns
+     - 3.08 ns
+     - 5.19 ns
+     - 2.16 ns
+   * - VREF peak-to-peak over 0 to 85 C from a PTAT 1 uA (out_drift)
+     - at most 8 mV
+     - 3.91 mV
+     - 4.66 mV
+     - 3.24 mV
+   * - settled VREF above the kick's release level (start_release)
+     - at least 50 mV
+     - 144.4 mV
+     - 151.2 mV
+     - 151.7 mV
+
+The sequencer through the kit's stock OpenROAD flow on sky130hd (run Q, ``flow/run.sh``) uses 299 instances (232 cells, 44 of them flip-flops, and 67 tap cells) on a 90 by 90 um die. It routes with no DRC or antenna violation. Its worst slacks with a 5% derate are 36.26 ns setup and 0.445 ns hold at the slow Liberty corner (ss, 1.60 V, 100 C), and 38.74 ns setup and 0.154 ns hold at the fast one (ff, 1.95 V, -40 C).
 
 Crossings
 ---------
 
-Run M simulated each block's shortest bench at nine crossings of process, supply and temperature beyond the three corners, the retention bench included, and all 162 results met their limits (``doc/crossings.rst``). The closest were a hold-row current of 13.5 uA at ff, 1.62 V, 85 C (limit 15 uA, held at typ alone in sign-off), a 1.99 us wake at ss, 1.98 V, 0 C, 111.8 mV of boosted tail VDS at the same crossing and 127.7 mV of stack VDS at fs, 85 C.
+Run S simulated each block's shortest bench at thirteen crossings of process, supply and temperature beyond the three corners, every leaf extracted and the retention bench included, and all 234 results met their limits (``doc/crossings.rst``). The new crossings put sf and fs at 1.62 V, cold, and at 1.98 V, hot. The closest to a limit were VREF at 770.6 mV at ss with low R and C and 764.4 to 764.6 mV at the four fs crossings, 29 to 36 mV under the window's top, a hold-row current of 13.5 uA at ff, 1.62 V, 85 C (limit 15 uA), and 111.7 mV of boosted tail VDS at ss, 1.98 V, 0 C. The specification bounds VREF at typical process, 27 C and 1.8 V alone, and the hold row's current is the project's own budget at typ, so neither is a row at these crossings. The supply crossings closest to a limit are rows of the project's own on the locked corners.
 
 Verification
 ------------
 
-The sequencer's testbench compares BOOST, CORE, SAMPLE and READY with a reference model on every clock cycle, 1825169 cycles in all, and checks the asynchronous response to PD 34302 times. It covers every ``wake_cycles`` from 0 to 63, refresh every ``refresh_rows + 1`` rows for every value from 0 to 63 (4224 rows), 88 age expiries, 2564 power-downs and resets inside the refresh window or the wake, 187 changes of the mode pins inside rows and in power-down, and releases close to each clock edge. It found no failure (run K). The reset test starts four copies from power-up with every register unknown and found no unknown output in 4912 samples.
+The sequencer's testbench compares BOOST, CORE, SAMPLE and READY with a reference model on every clock cycle, 1825169 cycles in all, and checks the asynchronous response to PD 34302 times. It covers every ``wake_cycles`` from 0 to 63, refresh every ``refresh_rows + 1`` rows for every value from 0 to 63 (4224 rows), 88 age expiries, 2564 power-downs and resets inside the refresh window or the wake, 187 changes of the mode pins inside rows and in power-down, and releases close to each clock edge. It found no failure (run Q). The reset test starts four copies from power-up with every register unknown and found no unknown output in 4912 samples.
 
-Five planted faults are patches that signoff applies to a copy of the project. Each begins by saying that it is a deliberate test bug, and each was caught in run K or L.
+Six planted faults are patches that signoff applies to a copy of the project. Each begins by saying that it is a deliberate test bug, and each was caught in run Q. The circuit faults in drawn leaves change the layout script and the schematic alike and are built with ``make layout``.
 
 .. list-table::
    :header-rows: 1
@@ -619,25 +702,28 @@ Five planted faults are patches that signoff applies to a copy of the project. E
      - slip
      - caught by
    * - ``kick_ungated.patch``
-     - the start-up's kick left ungated in power-down
+     - the start-up's kick enable drawn with its gate on VDD, so the kick stays on in power-down
      - idd_pd
    * - ``diode_wl_swapped.patch``
      - the diode nfet's W and L swapped, which moves the model's curve with the macro's
      - vref_drift
    * - ``cascode_copy_unswitched.patch``
-     - the follower's cascode copy left on PGH without its drain switch
+     - the follower's cascode copy drawn on PGH without its drain switch
      - idd_pd
-   * - ``mirror_unit_on_vb.patch``
-     - a mirror unit drawn on the 1x branch
-     - LVS
    * - ``seq_boost_long.patch``
      - BOOST decoded with >= in place of >, one cycle long
      - seq_bench
+   * - ``mirror_unit_on_vb.patch``
+     - a mirror unit drawn on the 1x branch
+     - LVS of roval_core
+   * - ``hold_unit_unstrapped.patch``
+     - the metal4 strap between CH's two top plates left out, so one unit floats
+     - LVS of roval_hold
 
 Notes
 -----
 
 - The specification names ``res_xhigh_po`` for the PTAT resistor. In ngspice that model loses its temperature coefficient, so every drift figure would be about 20 mV better than silicon. The resistor is ``res_high_po``, whose coefficient (+529 ppm/K) and thermal noise simulate. The hold block's isolation resistor is ``res_high_po`` too.
-- Mismatch is simulated on the schematic at typ only, as the specification bounds it. The retention rows run without mismatch.
-- The first release after power-up finds CH empty and is the slowest wake. At the slow corner at 1.98 V it takes 1.99 us.
-- Every row of the specification and every row of the project's own is met, and none stands pending.
+- Mismatch samples run at typ only, as the specification bounds it. The retention rows run without mismatch.
+- The first release after power-up finds CH empty and is the slowest wake. At the slow corner at 1.98 V it takes 2.02 us (wake_slow_1v98, run Q).
+- Every row of the specification and every row of the project's own is met, and none stands pending. The one open item is the macro's top level, which is not drawn yet.

@@ -3,7 +3,7 @@ Design review
 
 ROVAL was reviewed twice, once as a plan and once as a first cut built in transistors. Each finding is a case that fails the design as it then stood, with its fix and the run that covers it. No limit was eased for any of them.
 
-The figures come from these runs, all made on 2026-12-25. Runs A to D were made before both op-amp pairs got their cascodes (see the design notes), E to J on the design before the retention mode, and K to P on the design with it. Where a figure of run A is quoted, run E gives the current one in the datasheet.
+The figures come from these runs, all made on 2026-12-25. Runs A to D were made before both op-amp pairs got their cascodes (see the design notes), E to J on the design before the retention mode, K to P on the design with it, and Q to U on the design with every leaf drawn. Where a figure of run A is quoted, run E gives the current one in the datasheet.
 
 .. list-table::
    :header-rows: 1
@@ -60,6 +60,21 @@ The figures come from these runs, all made on 2026-12-25. Runs A to D were made 
    * - P
      - ``.ci/run`` with an empty HOME, whose two sign-off runs gave SIGNOFF PASS with every figure within 0.1% of runs K and L, apart from model_retention_current at typ (0.20%)
      - clean clone of b7bb248
+   * - Q
+     - ``.ci/run`` with an empty HOME, whose seven sign-off runs (``signoff/roval.toml`` and the six leaves' configurations) gave SIGNOFF PASS, every leaf extracted
+     - clean clone of b1924f5
+   * - R
+     - ``signoff sim signoff/roval.toml dc drift wake frame follower_loop core_loop retention supply --schematic --corner typ,slow,fast --samples 0 -j 1``, every leaf on its schematic
+     - clean clone of 351db90, whose circuits and benches are those of b1924f5
+   * - S
+     - ``make crossings``, which wrote ``doc/crossings.rst``, every leaf extracted. The retention bench's crossings from ff_hot_1v62 on were stopped and run two at a time by hand with the Makefile's command and ``--out``, then ``crossings/table.py`` wrote the table.
+     - clean clone of 351db90
+   * - T
+     - ``make wake-cycles WAKE_COARSE=16,20,24,28,40``, which wrote ``doc/wake_cycles.rst``, every leaf extracted. Its fourth run was stopped by mistake and the sweep was continued by hand with the Makefile's recipe, keeping runs 01 to 03.
+     - clean clone of 351db90
+   * - U
+     - ``signoff sim signoff/roval.toml model drift --corner typ --samples 0 -j 2`` with ``tests/faults/diode_wl_swapped.patch`` applied and ``make rtl layout`` run first. The figures without the patch are run Q's.
+     - scratch clone of 351db90
 
 Review of the plan
 ------------------
@@ -245,3 +260,78 @@ Three repairs were asked of the landing before this one.
      - moderate
      - ``make wake-cycles`` takes it over every corner and the 30 mismatch samples.
      - run N, 21 with 0.76 mV of margin over the samples
+
+Review of the plan for drawing every leaf
+-----------------------------------------
+
+The plan to draw the five other leaves was reviewed against the drawn core, the known facts of the tools and the retention mode's rows before the work began.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - L1
+     - The circuit faults patched only schematics. With their leaves drawn, every bench simulates the extracted netlist, so each would go uncaught.
+     - serious
+     - kick_ungated, diode_wl_swapped and cascode_copy_unswitched patch the leaf's layout script and its schematic alike and are built with ``make layout``. The hold has a new layout fault, its MIM units' top-plate strap left out.
+     - run Q: kick_ungated and cascode_copy_unswitched caught by idd_pd, diode_wl_swapped by vref_drift, hold_unit_unstrapped by LVS of roval_hold. Run U: with the diode fault the macro's VREF falls from 608 to 542 mV over 0 to 85 C at typ and the model's curve moves from 1.09 to 54.3 mV peak-to-peak, against 1.09 mV without it.
+   * - L2
+     - A leaf's configuration lists that leaf alone, so a macro bench cannot run there, and bare neighbours would drop the drawn wiring.
+     - serious
+     - Each leaf's configuration runs one bench of the block alone, fed through its driving stage's impedance and loaded by the stage it drives. The follower keeps its locked phase margin row, and the other leaves take rows of the project's own.
+     - run Q: follower_pm (63.8 deg least, at fast with 1 pF), hold_vsg_err (0.68 mV at fast), ctl_smp_lead (2.16 ns least), out_drift (4.66 mV at slow) and start_release (144 mV least)
+   * - L3
+     - Wire estimates between leaves inside ``spice/roval.spice`` never reach the loop benches, which join the leaves themselves, and must later leave the top's schematic for LVS.
+     - serious
+     - The estimates are one subcircuit, ``roval_wires`` in ``spice/roval_wires.spice``, used by the top level, both loop benches and the control and hold benches. The PGH shield, the top's LVS without the estimates and the net-by-net check against the extracted top come with the top level, which is open in ``signoff/pending``.
+     - follower_pm, core_pm and core_pm_refresh on the extracted leaves (run Q). The top-level part is not built yet.
+   * - L4
+     - One 38 um MIM is clipped to 30 um by the kit's generator without a message, and the plan put CH's top plate on PGH.
+     - moderate
+     - CH is two 27 by 27 um units (2.96 pF drawn) with the top plates on the node behind the 50 kOhm and the bottom plate on VDD, and the schematic lists the two units.
+     - LVS of the hold, 6 devices (run Q). core_pm_refresh 64.2 deg least (run Q).
+   * - L5
+     - The leaves' area budgets came from the core's ratio of drawn area to device area.
+     - moderate
+     - Each leaf's area is a figure of its configuration, reported against the budget.
+     - run Q: follower 5106.9 um² (budget 4,500), hold 1840.2 (2,200), control 344.1 (600), output 268.2 (500), start-up 391.6 (400)
+   * - L6
+     - The budget table gave the hold error and the op-amp's current from before the measured figures.
+     - moderate
+     - Budgets restated from the measured figures in the plan.
+     - hold_err 2.08 mV at fast with every leaf extracted, against 2.12 mV with the leaves on their schematics (run Q, run K)
+   * - L7
+     - The least wake_cycles had 0.76 mV of margin, and drawing the core alone added 55 to 70 ns to the wake.
+     - moderate
+     - The least wake_cycles is found again with every leaf extracted, and the datasheet takes the new value.
+     - run T: still 21, now with 0.55 mV of margin over the samples (6.45 mV at typ), and the datasheet recommends at least 24 (2.80 mV)
+
+Review of the retention mode's landing
+--------------------------------------
+
+Two repairs were asked of the landing that brought the retention mode.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - Repair 7
+     - The crossings left out the skewed process corners at the ends of the supply range.
+     - moderate
+     - sf and fs are added at 1.62 V, cold, where the stacks' headroom is least, and at 1.98 V, hot, where the power-down leakage is worst.
+     - run S: 234 of 234 results met. VREF comes within 5% of its window's top at ss with low R and C and at the four fs crossings (764.4 to 770.6 mV). They are listed here and in the datasheet, not made rows, because the specification bounds VREF at typ alone.
+   * - Repair 8
+     - The least wake_cycles was found with five leaves on their schematics.
+     - moderate
+     - ``make wake-cycles`` is run again with every leaf extracted (L7).
+     - run T
