@@ -288,7 +288,7 @@ The plan to draw the five other leaves was reviewed against the drawn core, the 
    * - L3
      - Wire estimates between leaves inside ``spice/roval.spice`` never reach the loop benches, which join the leaves themselves, and must later leave the top's schematic for LVS.
      - serious
-     - The estimates are one subcircuit, ``roval_wires`` in ``spice/roval_wires.spice``, used by the top level, both loop benches and the control and hold benches. The PGH shield, the top's LVS without the estimates and the net-by-net check against the extracted top come with the top level, which is open in ``signoff/pending``.
+     - The estimates are one subcircuit, ``roval_wires`` in ``spice/roval_wires.spice``, used by the top level, both loop benches and the benches of the control block, the hold and the follower alone. The PGH shield, the top's LVS without the estimates and the net-by-net check against the extracted top come with the top level, which is open in ``signoff/pending``.
      - follower_pm, core_pm and core_pm_refresh on the extracted leaves (run Q). The top-level part is not built yet.
    * - L4
      - One 38 um MIM is clipped to 30 um by the kit's generator without a message, and the plan put CH's top plate on PGH.
