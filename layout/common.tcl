@@ -132,28 +132,41 @@ proc gate_pad_y {inst sign} {
     return [expr {[lindex $centre($inst) 1] + $sign * ($w / 2 + $gap)}]
 }
 
+# x of a source's or drain's contact column
+proc contact_x {inst terminal} {
+    global centre size
+    set offset [expr {double([dict get $size($inst) l]) / 2 + 0.145}]
+    return [expr {[lindex $centre($inst) 0] + ($terminal eq "s" ? -$offset : $offset)}]
+}
+
+# a gate via at x_gate on the pad above (u) or below (d) the channel, joined to the pad on metal1;
+# returns the via's y
+proc gate_via {inst x_gate side} {
+    global centre
+    set y [gate_pad_y $inst [expr {$side eq "d" ? -1 : 1}]]
+    rect metal1 [expr {$x_gate - 0.19}] [expr {$y - 0.13}] [lindex $centre($inst) 0] [expr {$y + 0.13}]
+    via1 $x_gate $y x
+    return $y
+}
+
 # Brings a terminal (s, d, or g on the side u or d) up to metal2 with a via, and returns the
 # via's x and y. A gate shorter than 1 um takes its via beside the source, clear of the drain's.
 proc terminal {inst terminal {side u}} {
     global centre size
     lassign $centre($inst) x y
     set l [expr {double([dict get $size($inst) l])}]
-    set offset [expr {$l / 2 + 0.145}]
-    switch $terminal {
-        s { set px [expr {$x - $offset}]; set py $y; set long y }
-        d { set px [expr {$x + $offset}]; set py $y; set long y }
-        g {
-            set py [gate_pad_y $inst [expr {$side eq "d" ? -1 : 1}]]
-            set px $x
-            if {$l < 1} {
-                set px [expr {$x - $l / 2 - 0.545}]
-                rect metal1 [expr {$px - 0.19}] [expr {$py - 0.13}] $x [expr {$py + 0.13}]
-            }
-            set long x
-        }
+    if {$terminal ne "g"} {
+        set px [contact_x $inst $terminal]
+        via1 $px $y
+        return [list $px $y]
     }
-    via1 $px $py $long
-    return [list $px $py]
+    if {$l < 1} {
+        set px [expr {$x - $l / 2 - 0.545}]
+        return [list $px [gate_via $inst $px $side]]
+    }
+    set py [gate_pad_y $inst [expr {$side eq "d" ? -1 : 1}]]
+    via1 $x $py x
+    return [list $x $py]
 }
 
 # joins a terminal to its ring's bottom rail
@@ -250,6 +263,23 @@ proc place_rows {block_top block_right} {
     foreach inst [array names centre] {
         put $inst {*}$centre($inst)
         finish $inst
+    }
+}
+
+# For a leaf whose channels hold one track a net: each pin of the listed rows goes to its ring
+# rail (r) or to the track at level(NET), and the pins' x positions are kept in xs(NET).
+proc row_pins {names} {
+    global row level xs
+    foreach name $names {
+        foreach {inst device sizes terminals} $row($name) {
+            foreach {terminal net where} $terminals {
+                if {$where eq "r"} {
+                    to_ring $inst $terminal
+                } else {
+                    lappend xs($net) [to_track $inst $terminal $where $level($net)]
+                }
+            }
+        }
     }
 }
 

@@ -1,27 +1,6 @@
 source layout/common.tcl
 start_cell roval_ctl
 
-# PROCEDURES
-# gate via at a chosen x, joined to its pad
-proc gate_via {inst x_gate side} {
-    global centre
-    set y [gate_pad_y $inst [expr {$side eq "d" ? -1 : 1}]]
-    rect metal1 [expr {$x_gate - 0.19}] [expr {$y - 0.13}] [lindex $centre($inst) 0] [expr {$y + 0.13}]
-    via1 $x_gate $y x
-    return $y
-}
-
-# x of the drain's and the source's contacts
-proc drain_x {inst} {
-    global centre size
-    return [expr {[lindex $centre($inst) 0] + [dict get $size($inst) l] / 2.0 + 0.145}]
-}
-
-proc source_x {inst} {
-    global centre size
-    return [expr {[lindex $centre($inst) 0] - [dict get $size($inst) l] / 2.0 - 0.145}]
-}
-
 # COLUMNS
 # Each column is an nfet under a pfet on one vertical gate line, listed left to right with the
 # gate net, the nfet's and the pfet's drain, and the nfet's and the pfet's source.
@@ -113,8 +92,8 @@ foreach {nfet nfet_size pfet pfet_size gate nfet_drain pfet_drain nfet_source pf
     lappend taps($gate) $x_gate
 
     # drains
-    set xn [drain_x $nfet]
-    set xp [drain_x $pfet]
+    set xn [contact_x $nfet d]
+    set xp [contact_x $pfet d]
     terminal $nfet d
     terminal $pfet d
     if {$nfet_drain eq $pfet_drain} {
@@ -148,7 +127,7 @@ foreach {nfet nfet_size pfet pfet_size gate nfet_drain pfet_drain nfet_source pf
             to_ring $inst s
         } else {
             terminal $inst s
-            lappend local($net) [source_x $inst] [lindex $centre($inst) 1]
+            lappend local($net) [contact_x $inst s] [lindex $centre($inst) 1]
         }
     }
 }

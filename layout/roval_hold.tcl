@@ -9,8 +9,7 @@ proc bare {inst device sizes x y} {
     set w [expr {double([dict get $sizes w])}]
     select cell $inst
     lassign [select bbox] left bottom right
-    move e [grid [expr {$x - ($left + $right) / 2.0}]]
-    move n [grid [expr {$y - $bottom - $w / 2 - 0.44}]]
+    shift [grid [expr {$x - ($left + $right) / 2.0}]] [grid [expr {$y - $bottom - $w / 2 - 0.44}]]
     select clear
     return [list $x [expr {$y - $w / 2 - 0.275}]]
 }

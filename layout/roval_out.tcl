@@ -2,7 +2,8 @@ source layout/common.tcl
 start_cell roval_out
 
 # DEVICES BY ROW
-# The copy sits between two dummies in the orientation of the core's mirror units.
+# The copy sits between two dummies in the orientation of the core's mirror units. The switch's
+# gate takes its via beside the source, so the source goes up and the gate down.
 set row(N) {
     xndio   nfet_01v8 {w 2 l 9}       {d VREF u g VREF u s VSS r}
     xsref   nfet_01v8 {w 0.42 l 0.15} {d VREF u g PD u s VSS r}
@@ -15,51 +16,39 @@ set row(P) {
 }
 set track_pitch 0.8
 
-# The switch's gate takes its via beside the source, so the source goes up and the gate down.
 foreach name {N P} {
     foreach {inst device sizes terminals} $row($name) { mos $inst $device $sizes }
 }
 
 # ROW PLACEMENT
 lassign [place_row N 0 0] right_n height_n
-set lower(VREF) [expr {$height_n + 2 * $track_pitch + 0.4}]
-set lower(PD) [expr {$height_n + $track_pitch + 0.4}]
+set level(VREF) [expr {$height_n + 2 * $track_pitch + 0.4}]
+set level(PD) [expr {$height_n + $track_pitch + 0.4}]
 set y_p [expr {$height_n + 3 * $track_pitch + 0.4}]
 lassign [place_row P 0 $y_p] right_p height_p
 set top_p [expr {$y_p + $height_p}]
-set upper(PGH) [expr {$top_p + $track_pitch}]
-set upper(dcopy) [expr {$top_p + 2 * $track_pitch}]
+set level(PGH) [expr {$top_p + $track_pitch}]
+set level(dcopy) [expr {$top_p + 2 * $track_pitch}]
 set right [expr {max($right_n, $right_p)}]
 
 # PINS
-foreach {name channel} {N lower P lower} {
-    foreach {inst device sizes terminals} $row($name) {
-        foreach {terminal net where} $terminals {
-            if {$where eq "r"} {
-                to_ring $inst $terminal
-            } elseif {$where eq "u" && $name eq "P"} {
-                lappend xs($net) [to_track $inst $terminal u $upper($net)]
-            } else {
-                lappend xs($net) [to_track $inst $terminal $where $lower($net)]
-            }
-        }
-    }
-}
+# PGH and dcopy run above the pfet row, VREF and PD in the channel below it.
+row_pins {N P}
 
 # TRACKS AND RAILS
 # PGH and VREF run to the left edge. PD stays short, because it runs beside VREF.
-track $lower(VREF) [concat 0.2 $xs(VREF)]
-track $lower(PD) $xs(PD)
-track $upper(PGH) [concat 0.2 $xs(PGH)]
-track $upper(dcopy) $xs(dcopy)
+track $level(VREF) [concat 0.2 $xs(VREF)]
+track $level(PD) $xs(PD)
+track $level(PGH) [concat 0.2 $xs(PGH)]
+track $level(dcopy) $xs(dcopy)
 rect metal1 0 -0.15 $right 0.15
 rect metal1 0 [expr {$y_p - 0.15}] $right [expr {$y_p + 0.15}]
 
 # PORTS
 set number 1
 set pd_x [tcl::mathfunc::min {*}$xs(PD)]
-foreach {net x y layer} [list VDD 0.2 $y_p metal1 VSS 0.2 0 metal1 PD $pd_x $lower(PD) metal3 \
-        PGH 0.2 $upper(PGH) metal3 VREF 0.2 $lower(VREF) metal3] {
+foreach {net x y layer} [list VDD 0.2 $y_p metal1 VSS 0.2 0 metal1 PD $pd_x $level(PD) metal3 \
+        PGH 0.2 $level(PGH) metal3 VREF 0.2 $level(VREF) metal3] {
     label_pin $net $number $x $y $layer
     incr number
 }

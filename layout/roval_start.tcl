@@ -33,17 +33,7 @@ foreach net [lreverse $channel] {
 }
 
 # PINS
-foreach name {P N} {
-    foreach {inst device sizes terminals} $row($name) {
-        foreach {terminal net where} $terminals {
-            if {$where eq "r"} {
-                to_ring $inst $terminal
-            } else {
-                lappend xs($net) [to_track $inst $terminal $where $level($net)]
-            }
-        }
-    }
-}
+row_pins {P N}
 
 # LOCAL JOINS
 # pk and kx join neighbouring terminals on metal2 across the shared ring side.
