@@ -8,10 +8,17 @@ proc start_cell {name} {
     box values 0 0 0 0
 }
 
+# Port positions go beside the GDS, for the top level to join the leaves at.
 proc write_cell {name} {
+    global port_spots
     select top cell
     file mkdir build/layout
     gds write build/layout/$name.gds
+    set file [open build/layout/$name.ports.tcl w]
+    foreach net [lsort [array names port_spots]] {
+        puts $file [list set port($name,$net) $port_spots($net)]
+    }
+    close $file
     quit -noprompt
 }
 
@@ -56,6 +63,8 @@ proc track {y xs} {
 }
 
 proc label_pin {net number x y layer} {
+    global port_spots
+    set port_spots($net) [list [grid $x] [grid $y] $layer]
     box values [grid [expr {$x - 0.1}]] [grid [expr {$y - 0.1}]] [grid [expr {$x + 0.1}]] [grid [expr {$y + 0.1}]]
     label $net center $layer
     port make $number

@@ -48,20 +48,22 @@ set row(N1) [subst {
     xmcfb    nfet_01v8_lvt {w 16 l 0.5}    {s nfbd d g vcas u d VBUF u}
 }]
 # Copies on PGH between dummies, as the core's mirror units. Two 0.35 um rings side by side
-# put their rail contacts too close, so those switches are kept apart.
+# put their rail contacts too close, so those switches are kept apart. The copies' drains and
+# their switches take the channel below, so nothing but PGH leaves the row upwards east of the
+# copies and PGH's track can run out to the cell's right edge.
 set copy {w 4 l 4}
 set row(P) [subst {
     xmnandp1 pfet_01v8     {w 0.42 l 0.15} {s VDD r g BST u d boostb u}
     xmnandp2 pfet_01v8     {w 0.42 l 0.15} {s VDD r g PDB u d boostb u}
     xminvp   pfet_01v8     {w 0.42 l 0.35} {s VDD r g boostb u d boost d}
     xsmirror pfet_01v8     {w 0.42 l 0.15} {s VDD r g PDB u d nmirror d}
-    xsdcas   pfet_01v8     {w 0.42 l 0.35} {s vcas d g PD u d dcas u}
+    xsdcas   pfet_01v8     {w 0.42 l 0.35} {s vcas d g PD u d dcas d}
     xmload   pfet_01v8_lvt {w 6 l 4}       {s VDD r g nmirror d d nmirror d}
     xmout    pfet_01v8_lvt {w 6 l 4}       {s VDD r g nmirror d d VBUF d}
-    xsdbias  pfet_01v8     {w 0.42 l 0.35} {s nbias d g PD u d dbias u}
+    xsdbias  pfet_01v8     {w 0.42 l 0.35} {s nbias d g PD u d dbias d}
     xdcopy1  pfet_01v8     {$copy}         {s VDD r g VDD r d VDD r}
-    xmcopy   pfet_01v8     {$copy}         {s VDD r g PGH u d dbias u}
-    xmcascopy pfet_01v8    {$copy}         {s VDD r g PGH u d dcas u}
+    xmcopy   pfet_01v8     {$copy}         {s VDD r g PGH u d dbias d}
+    xmcascopy pfet_01v8    {$copy}         {s VDD r g PGH u d dcas d}
     xdcopy2  pfet_01v8     {$copy}         {s VDD r g VDD r d VDD r}
 }]
 set row(B) {}
@@ -146,12 +148,20 @@ foreach net {VSS VDD} {
 }
 rect metal3 0 -0.4 $mim_right 0.2
 
+# PGH and VREF run out to the right edge, where the top level picks them up.
+foreach {net channel side} {PGH 3 lo VREF 1 hi} {
+    set edge_y($net) [track_y $channel $side $net]
+    track $edge_y($net) [concat $track_x($channel,$side,$net) [expr {$cell_right - 0.2}]]
+}
+
 # PORTS
 finish_risers
 set number 1
 foreach net {VDD VSS PD PDB BST PGH VREF FB VBUF} {
     if {$net in {VDD VSS}} {
         label_pin $net $number [expr {$cell_left + 0.3}] $strap($net) metal3
+    } elseif {$net in {PGH VREF}} {
+        label_pin $net $number [expr {$cell_right - 0.3}] $edge_y($net) metal3
     } else {
         label_pin $net $number {*}[port_spot $net]
     }

@@ -27,19 +27,21 @@ set level(PD) [expr {$height_n + $track_pitch + 0.4}]
 set y_p [expr {$height_n + 3 * $track_pitch + 0.4}]
 lassign [place_row P 0 $y_p] right_p height_p
 set top_p [expr {$y_p + $height_p}]
-set level(PGH) [expr {$top_p + $track_pitch}]
-set level(dcopy) [expr {$top_p + 2 * $track_pitch}]
+set level(dcopy) [expr {$top_p + $track_pitch}]
+set level(PGH) [expr {$top_p + 2 * $track_pitch}]
 set right [expr {max($right_n, $right_p)}]
 
 # PINS
-# PGH and dcopy run above the pfet row, VREF and PD in the channel below it.
+# dcopy and PGH run above the pfet row, VREF and PD in the channel below it. PGH takes the outer
+# track, clear of dcopy's stubs, so that it can run the whole width.
 row_pins {N P}
 
 # TRACKS AND RAILS
-# PGH and VREF run to the left edge. PD stays short, because it runs beside VREF.
-track $level(VREF) [concat 0.2 $xs(VREF)]
+# PGH and VREF run from edge to edge. PD stays short, because it runs beside VREF.
+set edge [expr {$right - 0.2}]
+track $level(VREF) [concat 0.2 $xs(VREF) $edge]
 track $level(PD) $xs(PD)
-track $level(PGH) [concat 0.2 $xs(PGH)]
+track $level(PGH) [concat 0.2 $xs(PGH) $edge]
 track $level(dcopy) $xs(dcopy)
 rect metal1 0 -0.15 $right 0.15
 rect metal1 0 [expr {$y_p - 0.15}] $right [expr {$y_p + 0.15}]
@@ -48,7 +50,7 @@ rect metal1 0 [expr {$y_p - 0.15}] $right [expr {$y_p + 0.15}]
 set number 1
 set pd_x [tcl::mathfunc::min {*}$xs(PD)]
 foreach {net x y layer} [list VDD 0.2 $y_p metal1 VSS 0.2 0 metal1 PD $pd_x $level(PD) metal3 \
-        PGH 0.2 $level(PGH) metal3 VREF 0.2 $level(VREF) metal3] {
+        PGH [expr {$edge - 0.1}] $level(PGH) metal3 VREF 0.2 $level(VREF) metal3] {
     label_pin $net $number $x $y $layer
     incr number
 }
