@@ -11,8 +11,9 @@ CORNER ?= typ
 SAMPLES ?= 0
 
 VVP := build/rtl/roval_seq.vvp
-LEAVES := $(filter-out common,$(basename $(notdir $(wildcard layout/*.tcl))))
-LAYOUTS := $(addprefix build/layout/,$(addsuffix .gds,$(LEAVES)))
+LEAVES := $(filter-out common roval,$(basename $(notdir $(wildcard layout/*.tcl))))
+LAYOUTS := $(addprefix build/layout/,$(addsuffix .gds,$(LEAVES) roval))
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC ?= magic
 PYTHON_EXE ?= python3
 PLOT_VENV := build/venv-plots
@@ -51,12 +52,13 @@ flow: check-pdk
 bench: check-pdk check-bench rtl layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples $(SAMPLES)
 
-# what CI runs: the model's own tests, build from source, every configuration whole, then the open items
-test: check-pdk unit rtl layout
+# what CI runs: build from source, the project's own tests, every configuration whole, then the open items
+test: check-pdk rtl layout unit
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
-unit:
+# The LEF test reads the macro that make layout has just drawn.
+unit: layout
 	python3 -m unittest discover -s tests -p 'test_*.py'
 
 # crossings of the locked corners, outside CI, into doc/crossings.rst
@@ -96,14 +98,15 @@ wake-cycles: check-pdk rtl layout
 
 rtl: $(VVP)
 
-# Every leaf is redrawn on every call, because it takes seconds and a stale GDS would pass a fault.
+# Every leaf and the macro are redrawn on every call, because it takes seconds and a stale GDS
+# would pass a fault. The macro reads the leaves' GDS, so it comes last, with its LEF.
 layout: check-pdk
 	@mkdir -p build/layout
-	rm -f $(LAYOUTS)
-	@status=0; for leaf in $(LEAVES); do \
-	  $(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/$$leaf.tcl < /dev/null > build/layout/$$leaf.log 2>&1; \
-	  test -s build/layout/$$leaf.gds || { tail -20 build/layout/$$leaf.log; echo "error: magic wrote no build/layout/$$leaf.gds"; status=1; }; \
-	done; exit $$status
+	rm -f $(LAYOUTS) build/layout/roval.lef
+	@status=0; for cell in $(LEAVES) roval; do \
+	  $(MAGIC) -dnull -noconsole -rcfile $(MAGIC_RC) layout/$$cell.tcl < /dev/null > build/layout/$$cell.log 2>&1; \
+	  test -s build/layout/$$cell.gds || { tail -20 build/layout/$$cell.log; echo "error: magic wrote no build/layout/$$cell.gds"; status=1; break; }; \
+	done; test $$status = 0 && test -s build/layout/roval.lef || { echo "error: no macro or LEF in build/layout"; exit 1; }
 
 picture: layout
 	$(PYTHON_EXE) layout/picture.py doc/roval_leaves.png $(addprefix build/layout/,$(addsuffix .gds,roval_core roval_follower roval_hold roval_ctl roval_out roval_start))

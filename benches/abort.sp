@@ -1,7 +1,6 @@
 ROVAL retention mode: a power-down inside a refresh window, then the next row
 .include benches/sequencer.inc
 .include spice/roval.spice
-.include spice/roval_wires.spice
 .include benches/conducting.inc
 .param wake_cycles=40
 .param refresh_rows=1

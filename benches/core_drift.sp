@@ -6,7 +6,6 @@ ROVAL extracted core VREF over 0 to 85 C
 .include spice/roval_start.spice
 .include spice/roval_follower.spice
 .include spice/roval.spice
-.include spice/roval_wires.spice
 .include benches/conducting.inc
 .include benches/vref_sweep.inc
 .end

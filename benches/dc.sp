@@ -1,6 +1,5 @@
 ROVAL core VREF after a power-down release
 .include spice/roval.spice
-.include spice/roval_wires.spice
 
 vdd vdd 0 {vdd}
 vpd pdsrc 0 pwl(0 {vdd} 1u {vdd} 1.002u 0)

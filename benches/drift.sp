@@ -1,6 +1,5 @@
 ROVAL core VREF over 0 to 85 C
 .include spice/roval.spice
-.include spice/roval_wires.spice
 .include benches/conducting.inc
 .include benches/vref_sweep.inc
 .end

@@ -1,7 +1,6 @@
 ROVAL two rows of a duty-cycled frame with the sequencer acting
 .include benches/sequencer.inc
 .include spice/roval.spice
-.include spice/roval_wires.spice
 .include benches/conducting.inc
 .param wake_cycles=40
 .param refresh_rows=0

@@ -1,6 +1,5 @@
 ROVAL buffered VREF over 1.62 to 1.98 V
 .include spice/roval.spice
-.include spice/roval_wires.spice
 
 * Settle at the corner's supply, go down to 1.62 V, then ramp to 1.98 V slowly enough for the
 * loops to track.

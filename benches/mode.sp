@@ -1,7 +1,6 @@
 ROVAL retention pin changed in every row, with the sequencer acting
 .include benches/sequencer.inc
 .include spice/roval.spice
-.include spice/roval_wires.spice
 .param wake_cycles=40
 .param refresh_rows=1
 

@@ -1,7 +1,6 @@
 ROVAL retention mode: a refresh row and two hold rows, with the clock running
 .include benches/sequencer.inc
 .include spice/roval.spice
-.include spice/roval_wires.spice
 .include benches/conducting.inc
 .param wake_cycles=40
 .param refresh_rows=2

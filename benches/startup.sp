@@ -1,6 +1,5 @@
 ROVAL start-up on the slowest supply ramp, then a power-down release
 .include spice/roval.spice
-.include spice/roval_wires.spice
 .include benches/conducting.inc
 
 vdd vdd 0 pwl(0 0 100u {vdd})

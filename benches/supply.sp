@@ -1,6 +1,5 @@
 ROVAL supply current, settled and in power-down, in a plain row and a hold row
 .include spice/roval.spice
-.include spice/roval_wires.spice
 
 * STATES
 * A plain row from 1 to 12 us, power-down until 30 us with PGH held, and a hold row from 30 to

@@ -1,7 +1,6 @@
 ROVAL VBUF after a 100 mV supply step in a hold row, with the sequencer acting
 .include benches/sequencer.inc
 .include spice/roval.spice
-.include spice/roval_wires.spice
 .param wake_cycles=40
 .param refresh_rows=1
 .param retain=1 ; 0 makes both rows plain

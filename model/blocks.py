@@ -60,6 +60,28 @@ def compose(template, names):
     return text
 
 
+def inline(template):
+    """Put the text of each included project bench file in place of its .include line, so that
+    the probe names in it can be renamed with the deck's own."""
+    def text(match):
+        return (ROOT / "benches" / match.group(1)).read_text()
+    return re.sub(r"^\.include \$ROOT/benches/(\S+)[ \t]*$", text, template, flags=re.M)
+
+
+def flat_macro(netlist):
+    """Whether the netlist's macro is the extracted one, a single flat subcircuit, rather than the
+    schematic, which instantiates the leaves."""
+    match = re.search(r"^\.subckt roval\s.*?^\.ends", Path(netlist).read_text(), re.M | re.S | re.I)
+    if not match:
+        raise BenchError(f"{netlist} holds no subcircuit roval")
+    return not re.search(r"^x\S*\s.*\sroval_\w+\s*$", match.group(0), re.M | re.I)
+
+
+def flat_names(text):
+    """Probe names into a leaf of the macro, x1.x2.n, as the extracted macro names that net: x1.x2_n."""
+    return re.sub(r"\b(x\w+)\.(x\w+)\.(\w+)", r"\1.\2_\3", text)
+
+
 def matched_netlist(copies):
     """Diode-connected copies of every matched device, each fed its own current."""
     lines = ["vdd vdd 0 {vdd}"]
@@ -229,9 +251,10 @@ def simulate(header, netlist, folder):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     names = {"SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": netlist, "ROOT": ROOT}
+    rename = flat_names if flat_macro(netlist) else str
 
     def deck(name, **extra):
-        return compose((BENCHES / f"{name}.sp").read_text(), {**names, **extra})
+        return rename(compose(inline((BENCHES / f"{name}.sp").read_text()), {**names, **extra}))
 
     blocks = {"temps": TEMPS}
 

@@ -5,5 +5,4 @@ xhold VDD VSS smp smpb pg pgh roval_hold
 xout VDD VSS pda pgh vref roval_out
 xstart VDD VSS cpdb pg vref roval_start
 xfollower VDD VSS pda pdb bst pgh vref VBUF VBUF roval_follower
-xwires VSS pg pgh vref VBUF pda pdb cpda cpdb bst smp smpb roval_wires
 .ends roval

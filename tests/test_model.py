@@ -369,6 +369,43 @@ class ReleaseFit(unittest.TestCase):
             roval.release_figures(data)
 
 
+class MacroNetlist(unittest.TestCase):
+
+    def netlist(self, body):
+        folder = tempfile.TemporaryDirectory()
+        self.addCleanup(folder.cleanup)
+        path = Path(folder.name) / "cells.spice"
+        path.write_text(body)
+        return path
+
+    def test_schematic_and_extracted_macro(self):
+        schematic = (".subckt roval_core VDD VSS PD PDB OA PG\n.ends\n"
+                     ".subckt roval VDD VSS PD BOOST CORE SAMPLE VBUF\n"
+                     "xcore VDD VSS cpda cpdb pg pg roval_core\n.ends roval\n")
+        extracted = (".subckt roval VDD VSS PD BOOST CORE SAMPLE VBUF\n"
+                     "X0 xcore_vcasc pg VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4\n"
+                     "Cw0 BOOST VDD 8.9e-16\n.ends\n"
+                     ".subckt roval_core VDD VSS PD PDB OA PG\nxpart a b roval_part\n.ends\n")
+        self.assertFalse(blocks.flat_macro(self.netlist(schematic)))
+        self.assertTrue(blocks.flat_macro(self.netlist(extracted)))
+
+    def test_netlist_without_the_macro_fails(self):
+        with self.assertRaises(blocks.BenchError):
+            blocks.flat_macro(self.netlist(".subckt roval_core VDD VSS PD PDB OA PG\n.ends\n"))
+
+    def test_probes_into_leaves_take_the_flat_names(self):
+        text = ".nodeset v(xsolved.xcore.n2)=1.2 v(xsolved.pg)=0.7\nsave v(xcore.va) v(xdut.xfollower.ntail)\n"
+        self.assertEqual(blocks.flat_names(text),
+                         ".nodeset v(xsolved.xcore_n2)=1.2 v(xsolved.pg)=0.7\nsave v(xcore.va) v(xdut.xfollower_ntail)\n")
+
+    def test_project_includes_are_inlined(self):
+        conducting = (blocks.ROOT / "benches" / "conducting.inc").read_text()
+        text = "title\n.include $ROOT/benches/conducting.inc\n.include $SIGNOFF_NETLIST\n"
+        self.assertEqual(blocks.inline(text), "title\n" + conducting + "\n.include $SIGNOFF_NETLIST\n")
+        with self.assertRaises(FileNotFoundError):
+            blocks.inline(".include $ROOT/benches/missing.inc\n")
+
+
 class ReleaseBench(unittest.TestCase):
 
     def level(self, points, time):

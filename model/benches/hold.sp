@@ -1,8 +1,6 @@
 ROVAL model: leakage into the held PGH, its capacitance and the gain from PGH to VBUF
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
-.include $ROOT/spice/roval.spice
-.include $ROOT/spice/roval_wires.spice
 .include $ROOT/benches/conducting.inc
 .options reltol=1e-4
 

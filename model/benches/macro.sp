@@ -1,8 +1,6 @@
 ROVAL model: the macro's VREF against temperature, and the noise at VBUF
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
-.include $ROOT/spice/roval.spice
-.include $ROOT/spice/roval_wires.spice
 .include $ROOT/benches/conducting.inc
 .options reltol=1e-4
 

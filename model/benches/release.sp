@@ -1,8 +1,6 @@
 ROVAL model: plain and hold rows released from power-down with every pin driven directly
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
-.include $ROOT/spice/roval.spice
-.include $ROOT/spice/roval_wires.spice
 .options reltol=1e-4
 
 * ROWS

@@ -1,8 +1,6 @@
 ROVAL model: one refresh period of retention mode with the sequencer acting
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
-.include $ROOT/spice/roval.spice
-.include $ROOT/spice/roval_wires.spice
 .include $HARNESS
 .options reltol=1e-4
 .param wake_cycles=40
