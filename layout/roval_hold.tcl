@@ -16,7 +16,8 @@ proc bare {inst device sizes x y} {
 
 # PLACEMENT
 # CH is two MIM units stacked on one metal3 bottom plate at VDD. The isolation resistor stands
-# beside them, its ring just clear of the capm edge, and the switch row sits under the resistor.
+# beside them in an nwell with an n-type ring, its ring just clear of the capm edge, and the
+# switch row sits under the resistor, outside the well.
 set unit {w 27 l 27}
 set unit_height 27.4
 set unit_gap 0.5
@@ -26,16 +27,16 @@ set res_x 29.4
 set res_y 30.7
 set pad_offset 0.585
 set pad_y [expr {$res_y - 26.4975}]
-set switch_y 1.6
+set switch_y 1.35
 set switch_x [expr {$res_x + $pad_offset - 0.22}]
 set dummy_x [expr {$switch_x + 0.8}]
 set chold_y 1.0
 set chold_x 26.6
-set right_edge [expr {$res_x + 1.76}]
+set right_edge [expr {$res_x + 1.895}]
 
 # DEVICES
 foreach inst {xch1 xch2} { generate $inst cap_mim_m3_1 $unit }
-set half(xr) [generate xr res_high_po_0p69 {w 0.69 l 51 nx 2 viagb 100 viagt 100}]
+set half(xr) [generate xr res_high_po_0p69 {w 0.69 l 51 nx 2 viagb 100 viagt 100 n_guard 1}]
 lassign [bare xsw nfet_01v8 {w 0.84 l 0.15} $switch_x $switch_y] smp_x smp_y
 lassign [bare xdummy nfet_01v8 {w 0.42 l 0.15} $dummy_x $switch_y] smpb_x smpb_y
 
@@ -94,11 +95,25 @@ riser $smp_x 0 $smp_y
 via1 $smpb_x $smpb_y x
 riser $smpb_x 0 $smpb_y
 
+# WELL UNDER THE HELD NODE
+# The resistor's well runs on under both plates and is tied to VDD by the resistor's ring, so the
+# resistor's body and the plates' fringe are referenced to VDD, as CH is, and a step of VDD moves
+# the held VSG less. The ring's lower rail meets the plate's corner through a via stack.
+rect nwell 0 0.9 [expr {$res_x - 1.8}] [expr {$res_y + 28.455}]
+set ring_y [expr {$res_y - 28.145}]
+via1 [expr {$res_x - 1.2}] $ring_y x
+via2 [expr {$res_x - 1.2}] $ring_y
+
 # VSS
-# The resistor ring's lower rail runs to both edges. It lies between the PGH pin above and the
-# logic pins below.
-set vss_y [expr {$res_y - 28.145}]
-rect metal1 0 [expr {$vss_y - 0.115}] $right_edge [expr {$vss_y + 0.115}]
+# A substrate tap beside the switches, with a metal1 rail along the bottom edge
+set tap_x [expr {$chold_pad - 0.6}]
+rect psd [expr {$tap_x - 0.25}] 0.6 [expr {$tap_x + 0.25}] 1.6
+rect psc [expr {$tap_x - 0.085}] 0.7 [expr {$tap_x + 0.085}] 1.5
+rect locali [expr {$tap_x - 0.17}] 0.6 [expr {$tap_x + 0.17}] 1.6
+rect mcon [expr {$tap_x - 0.085}] 0.7 [expr {$tap_x + 0.085}] 1.5
+rect metal1 [expr {$tap_x - 0.2}] 0.15 [expr {$tap_x + 0.2}] 1.6
+set vss_y 0.3
+rect metal1 0 [expr {$vss_y - 0.15}] [expr {$tap_x + 0.2}] [expr {$vss_y + 0.15}]
 
 # PORTS
 set number 1

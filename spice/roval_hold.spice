@@ -15,7 +15,7 @@ xch2 chold VDD sky130_fd_pr__cap_mim_m3_1 w=27 l=27 ; 2.96 pF with xch1
 * ISOLATION RESISTOR
 * About 50 kOhm lets CH load PG only below the core loop's crossing, which keeps the loop's margin
 * near 64 degrees with the switch closed. Its time constant with CH is 0.15 us.
-xriso1 PGH riso VSS sky130_fd_pr__res_high_po w=0.69 l=51 ; two segments of 25 kOhm
-xriso2 riso chold VSS sky130_fd_pr__res_high_po w=0.69 l=51 ; drawn beside xriso1
+xriso1 PGH riso VDD sky130_fd_pr__res_high_po w=0.69 l=51 ; two segments of 25 kOhm, body in an nwell on VDD
+xriso2 riso chold VDD sky130_fd_pr__res_high_po w=0.69 l=51 ; drawn beside xriso1
 
 .ends roval_hold
