@@ -110,6 +110,7 @@ layout: check-pdk
 
 picture: layout
 	$(PYTHON_EXE) layout/picture.py doc/roval_leaves.png $(addprefix build/layout/,$(addsuffix .gds,roval_core roval_follower roval_hold roval_ctl roval_out roval_start))
+	$(PYTHON_EXE) layout/picture.py doc/roval_macro.png build/layout/roval.gds
 
 # datasheet plots from a sign-off run folder, into doc/
 plots: $(PLOT_VENV)/installed

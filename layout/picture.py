@@ -38,6 +38,7 @@ colours = {
     (68, 20): (0x3060e0, 5),  # metal1
     (69, 20): (0xe08020, 6),  # metal2
     (70, 20): (0x10b0b0, 7),  # metal3
+    (71, 20): (0xa040c0, 1),  # metal4, outline
 }
 
 view = lay.LayoutView()
@@ -59,8 +60,10 @@ while not iterator.at_end():
     view.set_layer_properties(iterator, node)
     iterator.next()
 
+# The image takes the drawing's proportions, 900 pixels wide.
 view.zoom_fit()
-view.save_image(png, 900, 700)
+box = top.dbbox()
+view.save_image(png, 900, max(200, round(900 * box.height() / box.width())))
 
 # SOURCE TAG
 # The script's name goes into a tEXt chunk just ahead of IEND.

@@ -82,6 +82,8 @@ proc stitch {cut x1 y1 x2 y2} {
     rect $cut [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
 }
 
+proc round_up {value} { return [expr {ceil($value * 10 - 1e-6) / 10.0}] }
+
 proc name {net x y layer} {
     box values [grid [expr {$x - 0.1}]] [grid [expr {$y - 0.1}]] [grid [expr {$x + 0.1}]] [grid [expr {$y + 0.1}]]
     label $net center $layer
@@ -146,13 +148,12 @@ set east(pgh) [expr {$east(shield) + $pitch}]
 set east(middle) [expr {$east(shield) + 2 * $pitch}]
 set east(vref) [expr {$east(shield) + 3 * $pitch}]
 leaf xfollower roval_follower hv [expr {$east(vref) + 0.5}] $floor
-lassign [at xfollower {*}[lrange $extent(roval_follower) 0 1]] follower_right follower_top
+lassign [at xfollower {*}[lrange $extent(roval_follower) 0 1]] follower_right
 
 # Top channel over the start-up and the output branch
 set top(cpdb) [expr {$out_top - 0.155}]
 set top(pda) [expr {$top(cpdb) + $pitch}]
 
-proc round_up {value} { return [expr {ceil($value * 10 - 1e-6) / 10.0}] }
 set width [round_up [expr {$follower_right + 2 * ($gap + $ring)}]]
 set height [round_up [expr {$top(pda) + 0.2 + 2 * ($gap + $ring)}]]
 puts "roval: $width x $height um"
@@ -230,7 +231,7 @@ foreach net {cpda cpdb} { hrun metal3 $channel($net) $west($net) $lane($net) }
 # channel, which carries PDB to the start-up and PDA down onto the output branch's switch.
 lassign [spot xcore PD] px py
 lassign [spot xcore PDB] bx by
-set pdb_low [expr {[lindex [at xcore 0 30] 1]}]
+set pdb_low [lindex [at xcore 0 30] 1]   ;# under the core's lowest metal3
 riser $bx $by $pdb_low 0.3
 via2 $bx $pdb_low
 hrun metal3 $pdb_low $west(cpdb) $bx
@@ -250,7 +251,7 @@ riser $start_pdb $sy $top(cpdb) 0.3
 via2 $start_pdb $top(cpdb)
 hrun metal3 $top(cpdb) $west(cpdb) $start_pdb
 
-lassign [at xout 14.5 [lindex $port(roval_out,PD) 1]] ox oy
+lassign [at xout 14.5 [lindex $port(roval_out,PD) 1]] ox oy   ;# clear of the switch's stubs
 cut3 $ox $oy
 vrun metal4 $ox $oy $top(pda)
 cut3 $ox $top(pda)
@@ -271,11 +272,12 @@ foreach {net pin} {smp SMP smpb SMPB} {
 # PG
 # From the hold's switch west under the hold, above a VSS shield, up the west lane and along the
 # core's PG track, which also takes OA on metal4 and the start-up's kick from above.
-lassign [spot xhold PG] x y
-riser $x $y $over(pg)
-via2 $x $over(pg)
-hrun metal3 $over(pg) $x $lane(pg)
+lassign [spot xhold PG] pin_x pin_y
+riser $pin_x $pin_y $over(pg)
+via2 $pin_x $over(pg)
+hrun metal3 $over(pg) $pin_x $lane(pg)
 via2 $lane(pg) $over(pg)
+hrun metal3 $over(VSS) $lane(VSS) [expr {$pin_x + 0.2}]
 lassign [spot xcore PG] gx gy
 riser $lane(pg) $over(pg) $gy 0.3
 via2 $lane(pg) $gy
@@ -291,13 +293,11 @@ cut3 $sx $sy
 cut3 $sx $gy
 vrun metal4 $sx $sy $gy
 
-hrun metal3 $over(VSS) $lane(VSS) [expr {$x + 0.2}] 0.4
-
 # PGH
 # From the hold's pin into the east lane, down to the follower's copies and up over the hold to
 # the output copy. VDD runs on both sides on metal3 and over it on metal4 the whole way.
 lassign [spot xhold PGH] hx hy
-lassign [at xhold {*}[lrange $extent(roval_hold) 2 3]] hold_right hold_top
+set hold_right [lindex [at xhold {*}[lrange $extent(roval_hold) 2 3]] 0]
 lassign [spot xfollower PGH] fx fy
 lassign [spot xout PGH] ox band
 set branch_x [expr {$hold_right + 0.35}]
@@ -310,7 +310,7 @@ hrun metal3 $band $ox $east(pgh)
 name pgh $east(pgh) [expr {($fy + $band) / 2}] metal3
 
 set shield_edge [expr {$core_right + 0.3}]
-set follower_edge [lindex [at xfollower 44.16 0] 0]
+set follower_edge [lindex [at xfollower 44.16 0] 0]   ;# where its PGH and VREF tracks end
 foreach {x1 y1 x2 y2} [list \
         $east(shield) [expr {$fy - $pitch}] $east(shield) [expr {$hy - $pitch}] \
         $east(shield) [expr {$hy + $pitch}] $east(shield) [expr {$band - $pitch}] \
@@ -336,7 +336,7 @@ foreach {x1 y1 x2 y2} [list \
 # From the output branch east over the PGH band and down the east lane to the follower's pair,
 # and west to the start-up.
 lassign [spot xout VREF] vx vy
-set out_east [lindex [at xout 18.57 0] 0]
+set out_east [lindex [at xout 18.57 0] 0]   ;# its tracks' right end
 lassign [spot xfollower VREF] fx fy
 hrun metal3 $vy $out_east $east(vref)
 vrun metal3 $east(vref) $fy $vy
@@ -353,10 +353,10 @@ hrun metal3 $vy $jog $vx
 # VBUF
 # FB joins VBUF's riser in the follower, and VBUF leaves it as a wide metal3 strip at the edge.
 lassign [spot xfollower FB] bx by
-lassign [spot xfollower VBUF] ux uy
+set ux [lindex [spot xfollower VBUF] 0]
 hrun metal3 $by $bx $ux
 via2 $ux $by
-set pin_y [lindex [at xfollower 0 38] 1]
+set pin_y [lindex [at xfollower 0 38] 1]   ;# where no metal3 crosses VBUF's riser
 via2 $ux $pin_y
 rect metal3 [expr {$ux - 0.2}] [expr {$pin_y - 0.6}] $width [expr {$pin_y + 0.6}]
 
@@ -370,7 +370,7 @@ via2 $x $y
 hrun metal3 $y [side VSS left] $x
 cut3 [side VSS left] $y
 lassign [spot xcore VDD] x y
-set core_vdd_y [expr {[lindex [at xcore 0 77.8] 1]}]
+set core_vdd_y [lindex [at xcore 0 77.8] 1]   ;# above the core's metal3
 riser $x $y [expr {$core_vdd_y + 0.2}] 0.3
 via2 $x $core_vdd_y
 hrun metal3 $core_vdd_y [side VDD left] $x

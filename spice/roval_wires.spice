@@ -4,7 +4,7 @@
 * For the benches that join the extracted leaves themselves. Each value is the drawn macro's
 * extracted capacitance on the net less what the leaves' own extractions hold on their ports,
 * all of it put to VSS (run V). PGH's run lies between VDD shields, so most of its share is to VDD.
-cpg PG VSS 16.9f ; core's PG and OA to the hold's switch and the start-up's kick
+cpg PG VSS 17.1f ; core's PG and OA to the hold's switch and the start-up's kick
 cpgh PGH VSS 36.4f ; hold to the output copy and the follower's two copies
 cvref VREF VSS 14.0f ; output diode to the follower's pair and the start-up's sense
 cvbuf VBUF VSS 3.7f ; follower output and FB to the macro's pin
