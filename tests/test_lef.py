@@ -38,11 +38,11 @@ def guarded_parts(layout):
     """The core's extent, CH's top plates and every metal shape of PGH, in the macro's frame."""
     top = layout.top_cell()
 
-    def region(layer, cell=None):
+    def region(layer):
         index = layout.find_layer(*layer)
         if index is None:
             return db.Region()
-        return db.Region(db.RecursiveShapeIterator(layout, cell or top, index)).merged()
+        return db.Region(db.RecursiveShapeIterator(layout, top, index)).merged()
 
     parts = {}
     for name, leaf in (("core", "roval_core"), ("CH", "roval_hold")):
