@@ -3,7 +3,7 @@ Design review
 
 ROVAL was reviewed twice, once as a plan and once as a first cut built in transistors. Each finding is a case that fails the design as it then stood, with its fix and the run that covers it. No limit was eased for any of them.
 
-The figures come from these runs, all made on 2026-12-25. Runs A to D were made before both op-amp pairs got their cascodes (see the design notes), E to J on the design before the retention mode, K to P on the design with it, and Q to U on the design with every leaf drawn. Where a figure of run A is quoted, run E gives the current one in the datasheet.
+The figures come from these runs, made on 2026-12-25 up to run U and on 2026-12-26 from run V. Runs A to D were made before both op-amp pairs got their cascodes (see the design notes), E to J on the design before the retention mode, K to P on the design with it, Q to U on the design with every leaf drawn, and V and W on the drawn macro. Where a figure of run A is quoted, run E gives the current one in the datasheet.
 
 .. list-table::
    :header-rows: 1
@@ -75,6 +75,12 @@ The figures come from these runs, all made on 2026-12-25. Runs A to D were made 
    * - U
      - ``signoff sim signoff/roval.toml model drift --corner typ --samples 0 -j 2`` with ``tests/faults/diode_wl_swapped.patch`` applied and ``make rtl layout`` run first. The figures without the patch are run Q's.
      - scratch clone of 351db90
+   * - V
+     - ``.ci/run`` with an empty HOME, whose eight sign-off runs (``signoff/roval.toml``, ``signoff/roval_macro.toml`` and the six leaves' configurations) gave SIGNOFF PASS, the macro drawn and extracted whole, 9 min 31 s on 8 cores
+     - clean clone of 808bf13
+   * - W
+     - ``make wake-cycles WAKE_COARSE=16,20,24,28,40 WAKE_JOBS=8``, which wrote ``doc/wake_cycles.rst``, the macro drawn and extracted whole
+     - clean clone of 808bf13
 
 Review of the plan
 ------------------
@@ -289,7 +295,7 @@ The plan to draw the five other leaves was reviewed against the drawn core, the 
      - Wire estimates between leaves inside ``spice/roval.spice`` never reach the loop benches, which join the leaves themselves, and must later leave the top's schematic for LVS.
      - serious
      - The estimates are one subcircuit, ``roval_wires`` in ``spice/roval_wires.spice``, used by the top level, both loop benches and the benches of the control block, the hold and the follower alone. The PGH shield, the top's LVS without the estimates and the net-by-net check against the extracted top come with the top level, which is open in ``signoff/pending``.
-     - follower_pm, core_pm and core_pm_refresh on the extracted leaves (run Q). The top-level part is not built yet.
+     - follower_pm, core_pm and core_pm_refresh on the extracted leaves (run Q). With the macro drawn, its LVS source ``spice/roval.spice`` has no estimates, PGH runs between VDD shields, and every estimate became the drawn macro's extracted capacitance on that net less the leaves' own (run V), PGH's 36.4 fF against 40 fF estimated.
    * - L4
      - One 38 um MIM is clipped to 30 um by the kit's generator without a message, and the plan put CH's top plate on PGH.
      - moderate
@@ -335,3 +341,63 @@ Two repairs were asked of the landing that brought the retention mode.
      - moderate
      - ``make wake-cycles`` is run again with every leaf extracted (L7).
      - run T
+
+Review of the top level and the fast wake
+-----------------------------------------
+
+Held after every leaf landed drawn and extracted, by one reviewer reading the specification, the locked rows, the plan for the top level and the fast wake, the known facts and the built netlists, sequencer and leaf layouts. The reviewer ran Magic's ``lef write -hide`` on the drawn hold and one extraction of the hold. The first plan made every plain row start warm from PGH. T2 showed that a stopped clock would break that, so the fast wake applies to the retention mode alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - T1
+     - A cold row raised READY only after the 60-cycle window. With rows of 3 us every row after reset stays cold and READY never rises, and with rows of 4 us a warm refresh that closes 5.1 us after release is always cut, so most rows run the core.
+     - serious
+     - The hold becomes valid once the switch has been closed for a set number of cycles in a row that runs the core, whatever PD does later, and a cold row raises READY as a plain row does.
+     - not built: the fast wake is open in ``signoff/pending``
+   * - T2
+     - A warm plain row needs SAMPLE to fall in power-down and the age to count through it. With the clock stopped through a long blanking, the next row starts on a drooped hold, or with SAMPLE high and READY early while VBUF is far off.
+     - serious
+     - The fast wake applies to the retention mode, which already needs the clock through power-down. Plain mode stays as it is.
+     - not built: the fast wake is open in ``signoff/pending``
+   * - T3
+     - Every bench runs ``wake_cycles = 40``, so READY comes after SAMPLE rises and no row sees the closing step after READY.
+     - moderate
+     - The retention mode's benches run at the least honest ``wake_cycles`` of a warm row.
+     - not built: the fast wake is open in ``signoff/pending``
+   * - T4
+     - Magic's ``lef write -hide`` obstructs only the layers drawn in the cell, and signoff's lef check judges only drawn metal, so both pass a LEF that lets the SoC route met5 over CH. Three 1.8 V edges on 3 fF over CH's top plate add 4.8 mV to the hold error at fast.
+     - moderate
+     - The top's script paints the kit's met5 obstruction over the whole macro.
+     - ``tests/test_lef.py`` on the LEF of run V, which also fails on that LEF with its met5 removed or cut down to the core
+   * - T5
+     - The plan expected a warm READY of about 0.9 us, but the hold row's wake at slow is already 0.888 us with BOOST on for 40 cycles.
+     - moderate
+     - The warm least ``wake_cycles`` is budgeted at 12 until ``make wake-cycles`` measures the extracted macro.
+     - not built: the fast wake is open in ``signoff/pending``
+
+Review of the leaves' landing
+-----------------------------
+
+One repair was asked of the landing that drew every leaf.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - Repair 9
+     - With VDD stepped down by 100 mV in 100 ns after READY in a hold row, VBUF settled 2.1 mV lower at typ and 2.3 mV lower at fast, against 0.24 mV in a plain row, because about 1.8% of the capacitance on PGH and CH was on VSS.
+     - moderate
+     - A bench of the hold row with that step and a row of the project's own, hold_supply_step, at most 1 mV at every corner. The drawn PGH run between VDD shields brought it to 1.01 mV at slow, and the hold's resistor in an nwell on VDD to 0.69 mV (design notes).
+     - hold_supply_step in run V

@@ -206,3 +206,25 @@ These were met while the five other leaves were drawn. Each was found by the lea
 - The first drawing of the ungated-kick fault took the enable's gate to a VDD track of a single via, whose metal3 was under the 0.24 um² minimum area. The fault's gate now rises on metal2 straight to the VDD rail, and the faulty drawing is clean in both decks.
 - With a 0.8 um track pitch the start-up came to 413 um² against its 400 um² budget, because its two 20 um pfets set its width. Its channel now uses a 0.7 um pitch, which keeps metal3 at its 0.3 um spacing, and the cell is 392 um².
 - Moving the row procedures into `layout/common.tcl` first dropped the 0.5 um step between rings of different heights in the output branch and the start-up. An XOR of each leaf's GDS against the one drawn before the move found it, and after the fix the six GDS files are identical to those before the move apart from the larger via3 pads in the follower.
+
+Supply step in a hold row
+-------------------------
+
+With VDD stepped down by 100 mV in 100 ns after READY in a hold row, VBUF settled 2.11, 2.06 and 2.31 mV lower at typ, slow and fast (supply_step bench on 47c0b71 with the leaves extracted and the wire estimates, 2026-12-26), against 0.24 mV in a plain row. The held VSG fell by about 1.8 mV, because about 1.8% of the capacitance on PGH and CH was on VSS, most of it the 40 fF estimate of the PGH wire. A plain row does not see this, because the core holds PG against VDD.
+
+- Attempt 1 was the drawn top level, whose PGH run lies between VDD shields under a metal4 VDD cover. PGH then carries 44 fF to VDD and 4 fF to VSS, and VBUF moved 0.93, 1.01 and 0.95 mV (on 298c9ce). The slow corner still missed 1 mV. What was left on VSS was the isolation resistor's body, which the kit's model puts on its substrate terminal (about 7.8 fF for the two segments), the wiring of the hold's own nodes, and the copies' overlap to their drains.
+- Attempt 2 put the resistor in an nwell with an n-type ring on VDD, with the well running on under both plates, so the resistor's body sits on VDD as CH does. VBUF now moves 0.63, 0.69 and 0.66 mV (on 1f5c023). About 4.1 fF of what is left on VSS is Magic counting the MIM units' metal4 top plates over their metal3 bottom plate as capacitance to the substrate. The bottom plate covers the top plate, so the real figure is lower.
+
+The bench carries a second copy of the macro on a steady supply, driven by the same pins, because the co-simulated sequencer can run only one transient a deck. VBUF's change is taken against that copy, which removes the boost's own fade.
+
+Drawing the macro
+-----------------
+
+These were met while the top level was drawn.
+
+- PGH's track in the follower ran between the copies' gate contacts, with the cascode copy's drain stub crossing the track's line just east of them, so the track could not be brought out to the edge without crossing another net. The copies' drains and their switches now take the channel below the pfet row, and nothing but PGH leaves the row upwards east of the copies. The follower's height and area are unchanged.
+- The output branch had PGH on the inner track above its pfet row, where the copy's drain stubs cross it. PGH now takes the outer track and runs from edge to edge.
+- The first floorplan took PGH from the hold's pin, which sits at the hold's lower corner between the sample lines and the edge, around the top of the follower. VREF then had to cross it to reach the follower's pair. Turning the follower half round brings its PGH and VREF tracks to the middle, with PGH below VREF, and both then leave the output branch and enter the follower in the same order.
+- Magic's deck locks its metal5 obstruction type. `rect obsm5` painted nothing, and the LEF had no metal5 obstruction, until the script ran `tech unlock obsm5`. The LEF test now fails on a LEF without it.
+- Magic's `lef write -hide` writes each supply pin as the piece of the ring side between two via arrays, not the whole ring. The pins still lie on their nets' metal, and the rest of the ring is under the obstruction.
+- The extracted macro is flat, so a leaf's inner net x1/n is x1_n in it. signoff renames such probes in plain decks, but the model's decks are composed by its own code, so the model now inlines the bench files it includes and renames the probes the same way when the macro is extracted.
