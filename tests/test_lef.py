@@ -66,6 +66,7 @@ def guarded_parts(layout):
     if spots.is_empty():
         raise AssertionError("no label pgh on metal3 in the macro's top cell")
     layers = [region(layer) for layer in METALS]
+    layers[5] -= region(CAPM)  # a via3 on a MIM's top plate does not touch the metal3 below
     net = [db.Region() for _ in layers]
     net[4] = layers[4].interacting(spots)
     while True:
