@@ -7,7 +7,7 @@ The output copy and the follower's bias copies run from PGH, a held copy of the 
 
 The macro runs from 1.62 to 1.98 V and 0 to 85 C. Offsets are untrimmed.
 
-Figures come from the runs below, made on 2026-12-25 apart from run V, which was made on 2026-12-26. Run V is the sign-off of the design as delivered, with the macro drawn and extracted whole.
+Figures come from the runs below, made on 2026-12-25 apart from runs V and W, which were made on 2026-12-26. Run V is the sign-off of the design as delivered, with the macro drawn and extracted whole.
 
 .. list-table::
    :header-rows: 1
@@ -25,11 +25,11 @@ Figures come from the runs below, made on 2026-12-25 apart from run V, which was
    * - S
      - ``make crossings``, which wrote ``doc/crossings.rst``
      - clean clone of 351db90, whose circuits are those of b1924f5
-   * - T
-     - ``make wake-cycles``, which wrote ``doc/wake_cycles.rst``
-     - clean clone of 351db90
    * - V
      - ``.ci/run`` with an empty HOME, whose eight sign-off runs (``signoff/roval.toml``, ``signoff/roval_macro.toml`` and the six leaves' configurations) gave SIGNOFF PASS, with the macro drawn and extracted whole
+     - clean clone of 808bf13
+   * - W
+     - ``make wake-cycles WAKE_COARSE=16,20,24,28,40 WAKE_JOBS=8``, which wrote ``doc/wake_cycles.rst``, with the macro drawn and extracted whole
      - clean clone of 808bf13
 
 Each figure says where it comes from:
@@ -149,7 +149,7 @@ The static rules are these:
 - ``retain`` and ``refresh_rows`` are taken on every clock edge while PD is high, so they must be static for the two cycles before PD falls. A change while PD is low waits for the next power-down.
 - PD must stay high over at least two clock edges, so that CORE and SAMPLE can show the next row. After a shorter one the next row may start with CORE high and SAMPLE low, and it then counts as a hold row.
 
-All benches use ``wake_cycles = 40``, which puts READY 2.45 to 2.5 us after release in a plain or hold row and 3.5 us after release in a refresh row. The least value that keeps the READY error within 7 mV at every corner and over the 30 mismatch samples at typ, with every leaf extracted, is 21 (run T, ``doc/wake_cycles.rst``). There the worst error is 6.45 mV over the samples, 0.55 mV inside the limit, while at 20 it is 7.19 mV at slow. At 24 the worst is 2.80 mV, so we recommend at least 24.
+All benches use ``wake_cycles = 40``, which puts READY 2.45 to 2.5 us after release in a plain or hold row and 3.5 us after release in a refresh row. The least value that keeps the READY error within 7 mV at every corner and over the 30 mismatch samples at typ, with the macro drawn and extracted whole, is 22 (run W, ``doc/wake_cycles.rst``). There the worst error is 6.10 mV over the samples, 0.90 mV inside the limit, while at 21 it is 8.24 mV over the samples. At 24 the worst is 2.99 mV, so we recommend at least 24.
 
 Integration
 -----------

@@ -315,7 +315,7 @@ The plan to draw the five other leaves was reviewed against the drawn core, the 
      - The least wake_cycles had 0.76 mV of margin, and drawing the core alone added 55 to 70 ns to the wake.
      - moderate
      - The least wake_cycles is found again with every leaf extracted, and the datasheet takes the new value.
-     - run T: still 21, now with 0.55 mV of margin over the samples (6.45 mV at typ), and the datasheet recommends at least 24 (2.80 mV)
+     - run T: still 21, now with 0.55 mV of margin over the samples (6.45 mV at typ), and the datasheet recommends at least 24 (2.80 mV). Run W, with the macro drawn: 22, with 0.90 mV of margin over the samples, and still at least 24 (2.99 mV)
 
 Review of the retention mode's landing
 --------------------------------------

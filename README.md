@@ -93,7 +93,7 @@ Every leaf is drawn by its own short Magic script, `layout/CELL.tcl`, from the k
 
 ![the macro](doc/roval_macro.png)
 
-The macro is 181.4 by 108.1 um, 19,609 um² against the plan's budget of 18,000 um² and the project's goal of 20,000 um². The core stands on the left with the output branch, turned upside down so that its copy lies against the mirror row, and the start-up above it. The hold sits over the control block in the middle, and the follower, turned half round, on the right. A VSS ring outside a VDD ring runs round the edge, with horizontal sides on metal3 and vertical sides on metal4, and each leaf takes a strap from it. The logic runs in a channel along the bottom and up the left edge, and PG, PGH and VREF cross no logic wire. PGH runs from the hold's pin down to the follower's copies and up over the hold to the output copy between two VDD wires on metal3, under a VDD cover on metal4, with nothing below it. The four logic pins leave the bottom edge together and VBUF the right edge, as a 1.2 um metal3 strip. Metal5 is obstructed over the whole macro, so no wire of the SoC passes over CH, PGH or the core, and `tests/test_lef.py` fails unless the built LEF's metal5 obstruction covers all three.
+The macro is 181.4 by 108.1 um, 19,609 um² against the plan's budget of 18,000 um² and the project's goal of 20,000 um². The core stands on the left with the output branch, turned upside down so that its copy lies against the mirror row, and the start-up above it. The hold sits over the control block in the middle, and the follower, turned half round, on the right. A VSS ring outside a VDD ring runs round the edge, with horizontal sides on metal3 and vertical sides on metal4, and each leaf takes a strap from it. The logic runs in a channel along the bottom and up the left edge, and PG, PGH and VREF cross no logic wire. A trace of the drawn macro's metal1 to metal4 with KLayout, run once on the layout of 808bf13 and not part of CI, found no top-level run of PG, PGH or VREF over or under a wire of pda, pdb, cpda, cpdb, bst or the four logic pins, and no top-level logic wire over or under theirs. It did not trace the two sample lines, which are labelled only in the leaves. PGH runs from the hold's pin down to the follower's copies and up over the hold to the output copy between two VDD wires on metal3, under a VDD cover on metal4, with nothing below it. The four logic pins leave the bottom edge together and VBUF the right edge, as a 1.2 um metal3 strip. Metal5 is obstructed over the whole macro, so no wire of the SoC passes over CH, PGH or the core, and `tests/test_lef.py` fails unless the built LEF's metal5 obstruction covers all three.
 
 ![the six leaves](doc/roval_leaves.png)
 
@@ -154,7 +154,7 @@ Apart from the hold error, drawing the top level moves none of these rows by mor
 
 `make crossings` runs each block's shortest bench once at the crossings of process, supply and temperature that the specification's ranges allow beyond the three locked corners, and writes the table to `doc/crossings.rst`. Its corners live in `crossings/roval_crossings.toml`, outside `signoff/`, so CI does not run it. The committed table came from a clean clone of 351db90 with every leaf extracted and the wires between leaves estimated (run S), and all 234 of its results are met, the retention rows included. The crossings have not been run again with the macro drawn, so they do not cover the drawn top level or the hold's well. sf and fs now also run at 1.62 V, cold, and at 1.98 V, hot. VREF came within 5% of the top of its window at ss with low R and C (770.6 mV) and at the four fs crossings (764.4 to 764.6 mV). We list these and do not make them rows, because the specification bounds VREF at typical process, 27 C and 1.8 V alone. The supply crossings that came closest to a limit are kept as rows of the project's own on the locked corners. In run S the retention bench's crossings from ff, 1.62 V on were run two at a time by hand with the Makefile's command and `--out`, because one after another they would have taken two hours.
 
-`make wake-cycles`, also outside CI, finds the least `wake_cycles` that keeps frame_ready within 7 mV at every corner and over the 30 mismatch samples, and writes `doc/wake_cycles.rst`. With every leaf extracted it is 21, with 0.55 mV of margin over the samples, and we recommend at least 24 (run T, on 351db90 with `WAKE_COARSE=16,20,24,28,40`). Run T's fourth run was stopped by mistake and the sweep was continued from it by hand with the Makefile's recipe, without clearing the first three.
+`make wake-cycles`, also outside CI, finds the least `wake_cycles` that keeps frame_ready within 7 mV at every corner and over the 30 mismatch samples, and writes `doc/wake_cycles.rst`. With the macro drawn and extracted whole it is 22, with 0.90 mV of margin over the samples, and we recommend at least 24, where the worst error is 2.99 mV (run W, a clean clone of 808bf13 with `WAKE_COARSE=16,20,24,28,40 WAKE_JOBS=8`, 13 min 36 s). With the leaves extracted and the wires estimated it was 21 (run T). At 21 the corners are within 0.15 mV of run T's, while the worst of the 30 samples rose from 6.45 to 8.24 mV. The flat netlist draws each device's mismatch from another place in the fixed-seed sequence, and run W does not show whether that draw alone explains the rise.
 
 ## Faults
 
