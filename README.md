@@ -187,7 +187,7 @@ make wake-cycles  # outside CI: the least wake_cycles, into doc/wake_cycles.rst
 
 `make bench BENCH=wake CORNER=slow` runs any bench of `signoff/roval.toml` at one corner, and `SAMPLES=30` adds the mismatch samples where a row asks for them. The benches are dc, drift, offset, wake, follower_loop, core_loop, supply, line, frame, startup, resistor, retention, abort, mode, supply_step, model, seq and flow. The macro's configuration, `signoff/roval_macro.toml`, runs wake, and each leaf's own, `signoff/CELL.toml`, has one bench of that block alone: core_drift, follower_loop, hold, ctl, out and start. `PDK_ROOT` must hold sky130A, `FLOW_HOME` must hold the OpenROAD flow scripts, `make picture` needs `PYTHON_EXE` to name a Python with the klayout module, and the LEF test needs that module in `python3`. `make plots` installs NumPy 2.4.6 and matplotlib 3.11.2 from PyPI into `build/venv-plots`.
 
-A whole `make test` took 9 min 31 s of wall time on 8 cores, in a clean clone of 808bf13 run through `.ci/run` with an empty HOME (run V), inside the 14 minutes that the plan budgets with the macro drawn. Run Q, with the six leaves extracted and joined by estimated wires, had taken 21 min 37 s. Run V's benches simulate one flat netlist of the extracted macro in place of six extracted leaves as subcircuits. We did not look further into why run V is faster.
+`make` took 61 s in a fresh clone of d20eb3e with an empty HOME, most of it the frame bench on the extracted macro. A whole `make test` took 9 min 31 s of wall time on 8 cores, in a clean clone of 808bf13 run through `.ci/run` with an empty HOME (run V), inside the 14 minutes that the plan budgets with the macro drawn. Run Q, with the six leaves extracted and joined by estimated wires, had taken 21 min 37 s. Run V's benches simulate one flat netlist of the extracted macro in place of six extracted leaves as subcircuits. We did not look further into why run V is faster.
 
 ## Sign-off
 
