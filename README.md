@@ -19,7 +19,7 @@ The output copy and the follower's bias copies hang on PGH, not on the core's mi
 
 ## Results
 
-The figures below come from one run of `.ci/run` with an empty HOME in a clean clone of commit 808bf13 on 2026-12-26 (run V), in which every configuration gave SIGNOFF PASS. They are transistor-level simulations in ngspice with the kit's models. Every bench that instantiates the macro simulates it drawn and extracted whole (capacitance only), leaves and the wires between them together. The two loop benches join the six extracted leaves themselves, with the macro's extracted wiring on the nets between them. Corners are typ (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 85 C, low R and C). The rows of the specification run in plain mode. The datasheet, `doc/datasheet.rst`, gives the same figures with the pins, timing, integration, model and curves.
+The figures below come from one run of `.ci/run` with an empty HOME in a clean clone of commit 808bf13 on 2026-12-26 (run V), in which every configuration gave SIGNOFF PASS. They are transistor-level simulations in ngspice with the kit's models. Every bench that instantiates the macro simulates it drawn and extracted whole (capacitance only), leaves and the wires between them together. The two loop benches join the six extracted leaves themselves, with the macro's extracted wiring on the nets between them. Corners are typ (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 85 C, low R and C). The rows of the specification run in plain mode. The datasheet, `doc/datasheet.rst`, gives the same figures with the pins, timing, integration, model and curves, and `doc/design_review.rst` lists every run by its letter.
 
 | row | limit | typ | slow | fast |
 | --- | --- | --- | --- | --- |
@@ -85,7 +85,7 @@ The project's other rows hold the fixes of the design review, the start-up check
 
 Every row of the specification and every row of the project's own is met. `signoff/pending` holds one open item, the retention mode's fast wake, which is not built yet. Both op-amps have cascodes on their input pairs, because the lvt pair's threshold moves about 5 mV per volt of VDS at any length. `doc/notes.rst` records each failure met on the way, with its cause and fix.
 
-vbuf_sigma reads 3.98 mV where run Q read 3.18 mV. The extracted macro is one flat netlist, so each device draws its mismatch from another place in the fixed-seed sequence than in run Q, and a sigma of 30 samples carries about 13% of scatter. The model's sigma from its device benches is 2.87 mV in both runs.
+vbuf_sigma reads 3.98 mV where run Q, the clean-clone CI run of b1924f5 with the six leaves extracted and the wires between them estimated, read 3.18 mV. The extracted macro is one flat netlist, so each device draws its mismatch from another place in the fixed-seed sequence than in run Q, and a sigma of 30 samples carries about 13% of scatter. The model's sigma from its device benches is 2.87 mV in both runs.
 
 ## Layout
 
@@ -154,7 +154,7 @@ Apart from the hold error, drawing the top level moves none of these rows by mor
 
 `make crossings` runs each block's shortest bench once at the crossings of process, supply and temperature that the specification's ranges allow beyond the three locked corners, and writes the table to `doc/crossings.rst`. Its corners live in `crossings/roval_crossings.toml`, outside `signoff/`, so CI does not run it. The committed table came from a clean clone of 351db90 with every leaf extracted and the wires between leaves estimated (run S), and all 234 of its results are met, the retention rows included. The crossings have not been run again with the macro drawn, so they do not cover the drawn top level or the hold's well. sf and fs now also run at 1.62 V, cold, and at 1.98 V, hot. VREF came within 5% of the top of its window at ss with low R and C (770.6 mV) and at the four fs crossings (764.4 to 764.6 mV). We list these and do not make them rows, because the specification bounds VREF at typical process, 27 C and 1.8 V alone. The supply crossings that came closest to a limit are kept as rows of the project's own on the locked corners. In run S the retention bench's crossings from ff, 1.62 V on were run two at a time by hand with the Makefile's command and `--out`, because one after another they would have taken two hours.
 
-`make wake-cycles`, also outside CI, finds the least `wake_cycles` that keeps frame_ready within 7 mV at every corner and over the 30 mismatch samples, and writes `doc/wake_cycles.rst`. With the macro drawn and extracted whole it is 22, with 0.90 mV of margin over the samples, and we recommend at least 24, where the worst error is 2.99 mV (run W, a clean clone of 808bf13 with `WAKE_COARSE=16,20,24,28,40 WAKE_JOBS=8`, 13 min 36 s). With the leaves extracted and the wires estimated it was 21 (run T). At 21 the corners are within 0.15 mV of run T's, while the worst of the 30 samples rose from 6.45 to 8.24 mV. The flat netlist draws each device's mismatch from another place in the fixed-seed sequence, and run W does not show whether that draw alone explains the rise.
+`make wake-cycles`, also outside CI, finds the least `wake_cycles` that keeps frame_ready within 7 mV at every corner and over the 30 mismatch samples, and writes `doc/wake_cycles.rst`. With the macro drawn and extracted whole it is 22, with 0.90 mV of margin over the samples, and we recommend at least 24, where the worst error is 2.99 mV (run W, a clean clone of 808bf13 with `WAKE_COARSE=16,20,24,28,40 WAKE_JOBS=8`, 13 min 36 s). With the leaves extracted and the wires estimated it was 21 (run T, on 351db90). At 21 the corners are within 0.15 mV of run T's, while the worst of the 30 samples rose from 6.45 to 8.24 mV. The flat netlist draws each device's mismatch from another place in the fixed-seed sequence, and run W does not show whether that draw alone explains the rise.
 
 ## Faults
 
