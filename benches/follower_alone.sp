@@ -28,7 +28,7 @@ rsmpb low smpb 1k
 xcore vdd 0 cpd cpdb pg pg roval_core
 xhold vdd 0 smp smpb pg pgh roval_hold
 xout vdd 0 pd pgh vref roval_out
-xstart vdd 0 cpdb pg vref roval_start
+xstart vdd 0 cpdb pg roval_start
 xwires 0 pg pgh vref vbuf pd pdb cpd cpdb bst smp smpb roval_wires
 
 xdut vdd 0 pd pdb bst pgh vref fb vbuf roval_follower

@@ -24,7 +24,7 @@ xctl vdd 0 pd boost core sample pda pdb cpda cpdb bst smp smpb roval_ctl
 xcore vdd 0 cpda cpdb pg pg roval_core
 xhold vdd 0 smp smpb pg pgh roval_hold
 xout vdd 0 pda pgh vref roval_out
-xstart vdd 0 cpdb pg vref roval_start
+xstart vdd 0 cpdb pg roval_start
 xdut vdd 0 pda pdb bst pgh vref fb vbuf roval_follower
 xwires 0 pg pgh vref vbuf pda pdb cpda cpdb bst smp smpb roval_wires
 cload vbuf 0 {cload}

@@ -30,7 +30,7 @@ rsample samplesrc sample 300
 * the follower's two copies.
 xctl vdd 0 pd boost core sample pda pdb cpda cpdb bst smp smpb roval_ctl
 xcore vdd 0 cpda cpdb pg pg roval_core
-xstart vdd 0 cpdb pg vref roval_start
+xstart vdd 0 cpdb pg roval_start
 xhold vdd 0 smp smpb pg pgh roval_hold
 xout vdd 0 pda pgh vref roval_out
 xfollower vdd 0 pda pdb bst pgh vref vbuf vbuf roval_follower

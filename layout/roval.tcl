@@ -333,22 +333,14 @@ foreach {x1 y1 x2 y2} [list \
 }
 
 # VREF
-# From the output branch east over the PGH band and down the east lane to the follower's pair,
-# and west to the start-up.
-lassign [spot xout VREF] vx vy
+# From the output branch east over the PGH band and down the east lane to the follower's pair.
+lassign [spot xout VREF] - vy
 set out_east [lindex [at xout 18.57 0] 0]   ;# its tracks' right end
 lassign [spot xfollower VREF] fx fy
 hrun metal3 $vy $out_east $east(vref)
 vrun metal3 $east(vref) $fy $vy
 hrun metal3 $fy $east(vref) $fx
 name vref $east(vref) [expr {($fy + $vy) / 2}] metal3
-lassign [spot xstart VREF] sx sy
-set jog [expr {$vx - 1.1}]
-hrun metal3 $sy $sx $jog
-via2 $jog $sy
-riser $jog $sy $vy 0.3
-via2 $jog $vy
-hrun metal3 $vy $jog $vx
 
 # VBUF
 # FB joins VBUF's riser in the follower, and VBUF leaves it as a wide metal3 strip at the edge.

@@ -17,7 +17,7 @@ xctl vdd 0 pd boost core sample pda pdb cpda cpdb bst smp smpb roval_ctl
 xcore vdd 0 cpda cpdb pg pg roval_core
 xhold vdd 0 smp smpb pg pgh roval_hold
 xout vdd 0 pda pgh vref roval_out
-xstart vdd 0 cpdb pg vref roval_start
+xstart vdd 0 cpdb pg roval_start
 * The probe steps the input down by 0.4 V for 2 us, so the output slews back up.
 vprobe vin vref dc 0 ac 1 pulse(0 -0.4 0.5u 1n 1n 2u 10u)
 xfollower vdd 0 pda pdb bst pgh vin vbuf vbuf roval_follower
