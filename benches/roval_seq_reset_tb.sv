@@ -88,20 +88,20 @@ module roval_seq_reset_tb;
         arm(0, 1'b1);
         wake_cycles[0] = 6'd0;
         retain[0] = 1'b1;
-        refresh_rows[0] = 6'd3;
+        refresh_rows[0] = 6'd1;
         repeat (4) @(posedge clk);
         #13.0;
         rst_n[0] = 1'b1;
 
-        // a refresh row and a hold row after the plain one
-        repeat (2) begin
+        // a cold, a hold and a warm row after the plain one
+        repeat (3) begin
             repeat (20) @(posedge clk);
             #9.0;
             pd[0] = 1'b1;
             repeat (4) @(posedge clk);
             #9.0;
             pd[0] = 1'b0;
-            repeat (50) @(posedge clk);
+            repeat (60) @(posedge clk);
         end
     end
 

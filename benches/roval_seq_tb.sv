@@ -9,7 +9,9 @@ module roval_seq_tb;
     localparam int FAR_EDGES = 1000;
     localparam int MOST_ROWS = 63;
 
-    logic       clk = 1'b0;
+    logic       clock_free = 1'b0;
+    bit         clock_on = 1'b1;   // cleared to stop the clock in power-down
+    wire        clk = clock_free & clock_on;
     logic       rst_n = 1'b0;
     logic       pd = 1'b1;
     logic [5:0] wake_cycles = 6'd0;
@@ -33,16 +35,29 @@ module roval_seq_tb;
         .ready(ready)
     );
 
-    always #(PERIOD / 2) clk = ~clk;
+    always #(PERIOD / 2) clock_free = ~clock_free;
 
-    // WINDOW AND AGE LIMIT
-    // Both are read from the RTL, so the bench follows a change of either.
-    int window_edges;
+    // ROW TIMING AND AGE LIMIT
+    // Each is read from the RTL, so the bench follows a change of any of them. Edges count from
+    // the release, and edge 2 is the one where the synchroniser lets go.
+    int start_edges;
+    int sample_edges;
+    int cold_edges;
+    int cold_ready;       // least READY edge of a cold row
     int age_limit;
+    int warm_open_edge;   // SAMPLE rises in a warm row
+    int warm_close_edge;  // SAMPLE falls in a warm row
+    int cold_close_edge;  // SAMPLE falls in a cold row
 
     initial begin
-        window_edges = dut.WINDOW_CYCLES;
+        start_edges = dut.START_CYCLES;
+        sample_edges = dut.SAMPLE_CYCLES;
+        cold_edges = dut.COLD_CYCLES;
+        cold_ready = dut.COLD_READY_EDGES;
         age_limit = dut.AGE_LIMIT;
+        warm_open_edge = SYNC_EDGES + start_edges;
+        warm_close_edge = SYNC_EDGES + start_edges + sample_edges;
+        cold_close_edge = SYNC_EDGES + cold_edges + sample_edges;
     end
 
     // TALLIES
@@ -54,8 +69,17 @@ module roval_seq_tb;
     int    moves = 0;         // output changes checked for timing
     int    ties = 0;          // steps where an edge met a change of PD or rst_n
     int    pattern_rows = 0;  // rows checked against refresh_rows + 1
+    int    warm_rows = 0;     // warm refresh rows checked at release
+    int    cold_rows = 0;     // cold rows checked at release
     int    age_checks = 0;    // rows checked against the age limit
-    int    aborts = 0;        // rows checked after a window was cut short
+    int    aborts = 0;        // rows checked after a retention row was cut short
+    int    start_cuts = 0;    // warm rows cut in the start window
+    int    sample_cuts = 0;   // warm rows cut in the sample window
+    int    cold_cuts = 0;     // cold rows cut in their window
+    int    short_ready = 0;   // short rows long enough for READY
+    int    short_warm = 0;    // short retention rows that started warm
+    int    stopped_rows = 0;  // rows released after the clock stopped in power-down
+    int    mode_checks = 0;   // rows checked after a change of mode
     int    toggles = 0;       // mode pins moved inside a row
 
     task automatic fail(input string what);
@@ -66,7 +90,7 @@ module roval_seq_tb;
 
     wire asleep = pd | ~rst_n;
 
-    // Rising edges come at PERIOD / 2 + k PERIOD.
+    // Rising edges come at PERIOD / 2 + k PERIOD, and a stopped clock keeps that phase.
     function automatic bit on_edge(input realtime at);
         longint ps;
         ps = longint'(at * 1000.0);
@@ -75,17 +99,18 @@ module roval_seq_tb;
 
     // REFERENCE MODEL
     // The model counts rising edges since the last release and decodes the outputs from that count,
-    // the hold's age in edges and the hold rows since the last refresh. It follows the rules of the
-    // row, not the RTL's counters.
+    // the row's kind, the hold's age in edges and the hold rows since the last completed sample. It
+    // follows the rules of the row, not the RTL's counters.
     typedef struct packed {
         bit        retain;    // mode taken in power-down
         bit        valid;     // the hold holds a completed sample
-        bit [6:0]  held;      // hold rows since the last window close
-        bit [31:0] age;       // edges since the last window close
+        bit [6:0]  held;      // hold rows since the last completed sample
+        bit [31:0] age;       // edges since the last completed sample
         bit        core;
         bit        sample;
         bit        awake;     // a row is running
-        bit        windowed;  // the running row samples the core
+        bit        warm;      // the running row is a warm refresh
+        bit        cold;      // the running row is a cold row
         bit [31:0] edges;     // rising edges since the release
         bit [5:0]  wake;      // wake_cycles at the release
     } model_t;
@@ -104,7 +129,8 @@ module roval_seq_tb;
         m.awake = 1'b1;
         m.edges = 0;
         m.wake = wake_cycles;
-        m.windowed = 1'b0;
+        m.warm = 1'b0;
+        m.cold = 1'b0;
         return m;
     endfunction
 
@@ -114,47 +140,57 @@ module roval_seq_tb;
         return m;
     endfunction
 
-    // One rising edge, with PD and rst_n at the levels the row's choice saw. In power-down the mode
-    // pins are taken and the next row is chosen. CORE rises one edge before SAMPLE and SAMPLE falls
-    // one edge before CORE, so a power-down shorter than two edges can start a row with the core
-    // running and SAMPLE low, which then counts as a hold row. Whether the row samples is settled
-    // on its first edge.
+    // One rising edge, with PD and rst_n at the levels the row's choice saw. In power-down the next
+    // row is chosen, with CORE rising one edge before SAMPLE and SAMPLE falling one edge before CORE.
+    // A retention row that starts with SAMPLE high clears the hold on its first edge, and a row's
+    // kind is settled on edge 2 from the state that edge 1 left.
     function automatic model_t clocked(input model_t m, input bit pd_seen, input bit rst_seen);
-        bit refresh;
+        model_t prior;
+        bit     choosing;
+        bit     refresh;
 
+        prior = m;
+        choosing = pd_seen && rst_seen;
+
+        // age
         if (m.valid && rst_seen) begin
             m.age++;
             if (m.age >= age_limit)
                 m.valid = 1'b0;
         end
 
-        if (pd_seen && rst_seen) begin
+        // next row
+        if (choosing) begin
             if (retain != m.retain)
                 m.valid = 1'b0;
             m.retain = retain;
-            refresh = !m.retain || !m.valid || m.held >= refresh_rows;
-            if (refresh) begin
-                m.valid = 1'b0;
-                if (m.core)
-                    m.sample = 1'b1;
-                else
-                    m.core = 1'b1;
-            end else if (m.sample) begin
-                m.sample = 1'b0;
-            end else begin
-                m.core = 1'b0;
-            end
+            refresh = !m.valid || m.held >= refresh_rows;
+            m.core = !m.retain || refresh || prior.sample;
+            m.sample = (!m.retain || !m.valid) && prior.core;
         end
 
+        // running row, whose SAMPLE moves only on an edge that does not see PD
         if (m.awake) begin
             if (m.edges < FAR_EDGES)
                 m.edges++;
-            if (m.edges == 1)
-                m.windowed = m.retain && m.sample;
-            if (m.retain && !m.windowed && m.edges == SYNC_EDGES && m.held < MOST_ROWS)
-                m.held++;
-            if (m.windowed && m.edges == SYNC_EDGES + window_edges) begin
-                m.sample = 1'b0;
+            if (m.edges == 1 && prior.retain && prior.sample && !pd_seen)
+                m.valid = 1'b0;
+            if (m.edges == SYNC_EDGES && prior.retain) begin
+                m.warm = prior.core && !prior.sample && prior.valid;
+                m.cold = prior.core && !m.warm;
+                if (!prior.core && m.held < MOST_ROWS)
+                    m.held++;
+                if (m.cold) begin
+                    m.valid = 1'b0;
+                    if (!choosing)
+                        m.sample = 1'b1;
+                end
+            end
+            if (m.warm && m.edges == warm_open_edge && !choosing)
+                m.sample = 1'b1;
+            if ((m.warm && m.edges == warm_close_edge) || (m.cold && m.edges == cold_close_edge)) begin
+                if (!choosing)
+                    m.sample = 1'b0;
                 m.valid = 1'b1;
                 m.held = 0;
                 m.age = 0;
@@ -174,17 +210,22 @@ module roval_seq_tb;
         return m;
     endfunction
 
+    // READY comes 8 edges after BOOST falls, and in a cold row never before cold_ready.
+    function automatic int ready_edge(input int wake, input bit cold);
+        int edge_at;
+        edge_at = SYNC_EDGES + wake + SETTLE_EDGES;
+        if (cold && edge_at < cold_ready)
+            edge_at = cold_ready;
+        return edge_at;
+    endfunction
+
     // boost, core, sample, ready
     function automatic bit [3:0] predicted(input model_t m);
-        int  last;
-        bit  want_boost;
-        bit  want_ready;
+        bit want_boost;
+        bit want_ready;
 
-        last = m.wake;
-        if (m.windowed && window_edges > last)
-            last = window_edges;
         want_boost = !m.awake || m.edges < SYNC_EDGES + m.wake;
-        want_ready = m.awake && m.edges >= SYNC_EDGES + last + SETTLE_EDGES;
+        want_ready = m.awake && m.edges >= ready_edge(m.wake, m.cold);
         return {want_boost, m.core, m.sample, want_ready};
     endfunction
 
@@ -379,7 +420,7 @@ module roval_seq_tb;
 
     // OUTPUT MOVES
     // Every output moves on a clock edge, apart from BOOST and READY at power-down and CORE and
-    // SAMPLE at reset. Inside a row CORE and SAMPLE hold, apart from SAMPLE's fall at the window's close.
+    // SAMPLE at reset. Inside a row CORE holds, and SAMPLE moves only while the core runs.
     logic    last_core = 1'b1;
     logic    last_sample = 1'b1;
     realtime moved_at;
@@ -406,7 +447,7 @@ module roval_seq_tb;
             fail($sformatf("an output moved %0.3f ns off a clock edge", at));
         if (row_pins && !on_edge(at) && reset_at != at)
             fail("CORE or SAMPLE moved between clock edges");
-        if (row_pins && in_row && !(core === last_core && last_sample === 1'b1 && sample === 1'b0))
+        if (row_pins && in_row && !(core === 1'b1 && last_core === 1'b1 && sample !== last_sample))
             fail($sformatf("CORE SAMPLE went from %b%b to %b%b inside a row",
                            last_core, last_sample, core, sample));
     endtask
@@ -417,6 +458,23 @@ module roval_seq_tb;
     always @(negedge sample)
         if (!asleep)
             closed_at = $realtime;
+
+    // EDGE COUNTS
+    // Only the explicit checks use these, and only where no edge meets a change of PD or rst_n.
+    int awake_edges = 0;   // edges since the last release
+    int asleep_edges = 0;  // edges since the last power-down or reset
+
+    always @(posedge clk)
+        if (asleep)
+            asleep_edges++;
+        else
+            awake_edges++;
+
+    always @(negedge asleep)
+        awake_edges = 0;
+
+    always @(posedge asleep)
+        asleep_edges = 0;
 
     // TIMING HELPERS
     // A positive offset lands after the next rising edge, a negative one before the edge after it.
@@ -432,20 +490,33 @@ module roval_seq_tb;
         repeat (count) @(posedge clk);
     endtask
 
+    // A row that runs until READY and past every window close it may have.
     function automatic int row_edges(input int wake);
         int last;
-        last = wake;
-        if (retain && window_edges > last)
-            last = window_edges;
-        return SYNC_EDGES + last + SETTLE_EDGES + 3;
+        last = ready_edge(wake, 1'b0);
+        if (retain) begin
+            if (last < cold_ready)
+                last = cold_ready;
+            if (last < cold_close_edge)
+                last = cold_close_edge;
+            if (last < warm_close_edge)
+                last = warm_close_edge;
+        end
+        return last + 3;
     endfunction
 
     task automatic wake_and_hold(input int wake);
         run_edges(row_edges(wake));
     endtask
 
+    task automatic expect_row(input bit want_core, input bit want_sample, input string what);
+        if (core !== want_core || sample !== want_sample)
+            fail($sformatf("%s expected core=%b sample=%b, seen core=%b sample=%b", what,
+                           want_core, want_sample, core, sample));
+    endtask
+
     // Mode pins for the next release. A flip holds retain inverted over one edge of the power-down,
-    // which clears the hold and forces a refresh row.
+    // which clears the hold and forces a cold row.
     bit       next_retain = 1'b0;
     bit [5:0] next_rows = 6'd0;
     bit       flip_retain = 1'b0;
@@ -501,42 +572,101 @@ module roval_seq_tb;
         wake_and_hold(wake);
     endtask
 
-    // Cut a retention row short. The row is a refresh row forced by a flip of retain (kind 0), a hold
-    // row after a completed refresh (kind 1), or a refresh row reached by the row count in which
-    // refresh_rows is raised at once (kind 2). A window cut by PD must leave the next row a refresh row.
+    // A completed cold row, after which the hold is valid with a fresh age and row count.
+    task automatic fresh_hold(input int wake, input int rows);
+        next_retain = 1'b1;
+        next_rows = rows;
+        flip_retain = 1'b1;
+        sleep_then_release(wake, 11.0, 17.0, 1'b0);
+        flip_retain = 1'b0;
+        cold_rows++;
+        expect_row(1'b1, 1'b1, "cold row after a flip of retain");
+        wake_and_hold(wake);
+    endtask
+
+    // Cut a retention row short and check the next row's kind at its release. The row is a cold row
+    // after a flip of retain (kind 0), a hold row (kind 1), a warm refresh (kind 2), a warm refresh
+    // with refresh_rows raised by one at once (kind 3), or a cold row that starts with SAMPLE high
+    // and the hold valid (kind 4). A kind 4 row cut before its first edge is never seen.
     task automatic retention_abort(input int wake, input int kind, input int after_edges,
                                    input realtime delay, input realtime width, input bit by_reset);
-        bit window_open;
+        int cut_at;      // edges of the row before the cut
+        bit cut_sample;  // SAMPLE at the cut
+        bit closed;      // the row's sample had completed
+        bit spanned;     // the power-down spanned an edge
 
         label = $sformatf("retention row kind %0d abort wake=%0d by %s after %0d edges +%0.3f ns for %0.3f ns",
                           kind, wake, by_reset ? "rst_n" : "pd", after_edges, delay, width);
         next_retain = 1'b1;
-        next_rows = kind == 2 ? 6'd1 : 6'd2;
+        next_rows = kind < 2 ? 6'd2 : 6'd1;
         flip_retain = 1'b1;
         sleep_then_release(wake, 11.0, 17.0, 1'b0);
         flip_retain = 1'b0;
-        repeat (kind) begin
+        cold_rows++;
+        expect_row(1'b1, 1'b1, "cold row after a flip of retain");
+        if (kind >= 1) begin
             wake_and_hold(wake);
             sleep_then_release(wake, 11.0, 17.0, 1'b0);
         end
-        if (kind == 2) begin
-            #(1.0);
-            refresh_rows = MOST_ROWS;
+        if (kind >= 2) begin
+            run_edges(SYNC_EDGES + 1);
+            sleep_then_release(wake, 11.0, 17.0, 1'b0);
+            warm_rows++;
+            expect_row(1'b1, 1'b0, "warm refresh after a hold row");
         end
+        if (kind == 3) begin
+            #(1.0);
+            refresh_rows = next_rows + 1;
+        end
+        if (kind == 4) begin
+            run_edges(warm_open_edge + 1);
+            #(20.0);
+            pulse(1'b0, 3.0);
+            cold_rows++;
+            expect_row(1'b1, 1'b1, "row after a power-down that spans no edge in a sample window");
+        end
+
         run_edges(after_edges);
         #(delay);
-        window_open = kind != 1 && sample === 1'b1;
+        cut_at = awake_edges;
+        cut_sample = sample;
         pulse(by_reset, width);
-        if (window_open && !by_reset) begin
+        spanned = asleep_edges > 0;
+
+        if (!by_reset) begin
             aborts++;
-            if (core !== 1'b1 || sample !== 1'b1)
-                fail($sformatf("after a cut window expected a refresh row, seen core=%b sample=%b",
-                               core, sample));
+            if (kind == 0 || kind == 4) begin
+                closed = cut_at >= cold_close_edge;
+                if (kind == 4 && cut_at == 0) begin
+                    expect_row(1'b1, !spanned, "after a row that spanned no edge");
+                end else if (!closed) begin
+                    cold_cuts++;
+                    expect_row(1'b1, 1'b1, "after a cut cold window");
+                end else begin
+                    expect_row(!spanned, 1'b0, "after a completed cold sample");
+                end
+            end else if (kind == 1) begin
+                expect_row(1'b0, 1'b0, "after a cut hold row");
+            end else if (kind == 3) begin
+                if (asleep_edges >= 2)
+                    expect_row(1'b0, 1'b0, "after a cut warm row with refresh_rows raised");
+            end else begin
+                closed = cut_at >= warm_close_edge;
+                if (!closed) begin
+                    if (cut_sample)
+                        sample_cuts++;
+                    else
+                        start_cuts++;
+                    expect_row(1'b1, cut_sample && !spanned, "after a cut warm row");
+                end else begin
+                    expect_row(!spanned, 1'b0, "after a completed warm sample");
+                end
+            end
         end
         wake_and_hold(wake);
     endtask
 
-    // Run 2 (refresh_rows + 1) + 1 rows from a forced refresh and check each row's kind at release.
+    // Run 2 (refresh_rows + 1) + 1 rows from a forced cold row and check each row's kind at release.
     task automatic refresh_pattern(input int rows);
         int wake;
         bit want;
@@ -551,70 +681,62 @@ module roval_seq_tb;
             flip_retain = 1'b0;
             want = row % (rows + 1) == 0;
             pattern_rows++;
-            if (core !== want || sample !== want)
-                fail($sformatf("expected core=sample=%b, seen core=%b sample=%b", want, core, sample));
+            if (row == 0)
+                cold_rows++;
+            else if (want)
+                warm_rows++;
+            expect_row(want, row == 0, "row kind");
             wake_and_hold(wake);
         end
     endtask
 
-    // A completed refresh with refresh_rows at its maximum, so only the age can force the next one.
-    task automatic fresh_hold(input int wake);
-        next_retain = 1'b1;
-        next_rows = MOST_ROWS;
-        flip_retain = 1'b1;
-        sleep_then_release(wake, 11.0, 17.0, 1'b0);
-        flip_retain = 1'b0;
-        wake_and_hold(wake);
-    endtask
-
     // Check a row's kind at release against the age limit. A release within one cycle after the
-    // expiry edge may start with the core running and SAMPLE low, which the model checks alone.
-    task automatic age_kind(input realtime expiry_at);
+    // expiry edge may start either way, which the model checks alone.
+    task automatic age_kind(input realtime expiry_at, input int rows);
         if ($realtime < expiry_at) begin
             age_checks++;
-            if (core !== 1'b0 || sample !== 1'b0)
-                fail($sformatf("hold row expected %0.3f ns before expiry, seen core=%b sample=%b",
-                               expiry_at - $realtime, core, sample));
+            expect_row(rows == 0, 1'b0, $sformatf("%0.3f ns before expiry", expiry_at - $realtime));
         end else if ($realtime > expiry_at + PERIOD) begin
             age_checks++;
-            if (core !== 1'b1 || sample !== 1'b1)
-                fail($sformatf("refresh row expected %0.3f ns after expiry, seen core=%b sample=%b",
-                               $realtime - expiry_at, core, sample));
+            expect_row(1'b1, 1'b1, $sformatf("%0.3f ns after expiry", $realtime - expiry_at));
         end
     endtask
 
     // Hold through one long power-down and release near the edge that ends the hold's age.
-    task automatic age_in_power_down(input int late_edges, input realtime offset);
+    task automatic age_in_power_down(input int rows, input int late_edges, input realtime offset);
         realtime expiry_at;
         bit      refreshed;
 
-        label = $sformatf("age in power-down, release %0d edges %0.3f ns from expiry", late_edges, offset);
-        fresh_hold(4);
+        label = $sformatf("age in power-down, refresh_rows=%0d, release %0d edges %0.3f ns from expiry",
+                          rows, late_edges, offset);
+        fresh_hold(4, rows);
         expiry_at = closed_at + age_limit * PERIOD;
         at_edge(11.0);
         pd = 1'b1;
         #(expiry_at + late_edges * PERIOD + offset - $realtime);
         pd = 1'b0;
-        age_kind(expiry_at);
-        refreshed = sample;
+        age_kind(expiry_at, rows);
+        refreshed = core;
         wake_and_hold(4);
 
-        // The row after a hold row refreshes, and the row after a refresh holds.
+        // With refresh_rows at its maximum the row after a hold row is cold and the row after a
+        // cold one holds. With refresh_rows = 0 every row after a completed sample is warm.
         sleep_then_release(4, 11.0, 17.0, 1'b0);
         age_checks++;
-        if (core !== !refreshed || sample !== !refreshed)
-            fail($sformatf("expected core=sample=%b after %s row, seen core=%b sample=%b", !refreshed,
-                           refreshed ? "a refresh" : "a hold", core, sample));
+        if (rows == 0)
+            expect_row(1'b1, 1'b0, "row after a completed sample");
+        else
+            expect_row(!refreshed, !refreshed, refreshed ? "row after a cold row" : "row after a hold row");
         wake_and_hold(4);
     endtask
 
-    // Long hold rows until the age forces a refresh, then two more rows.
+    // Long hold rows until the age forces a cold row, then two more rows.
     task automatic age_in_rows(input int wake);
         realtime expiry_at;
         int      after;
 
         label = $sformatf("age over hold rows wake=%0d", wake);
-        fresh_hold(wake);
+        fresh_hold(wake, MOST_ROWS);
         expiry_at = closed_at + age_limit * PERIOD;
         after = 0;
         while (after < 3) begin
@@ -622,9 +744,35 @@ module roval_seq_tb;
             if ($realtime > expiry_at + PERIOD)
                 after++;
             if (after <= 1)
-                age_kind(expiry_at);
+                age_kind(expiry_at, MOST_ROWS);
             run_edges($urandom_range(700, 400));
         end
+    endtask
+
+    // One long row, then a power-down that leaves the core running and SAMPLE low. The row is a warm
+    // row that outlives the age (kind 0), a hold row that outlives it (kind 1), or a warm row that
+    // ends 10 edges short of the age counted from its own close (kind 2). Once the hold has expired
+    // the next row is cold and SAMPLE rises on edge 2.
+    task automatic age_in_one_row(input int wake, input int kind);
+        bit expired;
+
+        label = $sformatf("age in one long row, kind %0d wake=%0d", kind, wake);
+        expired = kind != 2;
+        fresh_hold(wake, kind == 1 ? MOST_ROWS : 0);
+        sleep_then_release(wake, 11.0, 17.0, 1'b0);
+        expect_row(kind != 1, 1'b0, "row after a completed sample");
+        run_edges(age_limit + warm_close_edge + (expired ? 5 : -10));
+        #(20.0);
+        pulse(1'b0, kind == 1 ? 50.0 : 3.0);
+        age_checks++;
+        expect_row(1'b1, 1'b0, "row after one long row");
+        run_edges(SYNC_EDGES);
+        #(CHECK_DELAY);
+        age_checks++;
+        if (sample !== expired)
+            fail($sformatf("SAMPLE=%b after edge 2 of a row that started with SAMPLE low and the hold %s",
+                           sample, expired ? "expired" : "valid"));
+        wake_and_hold(wake);
     endtask
 
     // Move retain and refresh_rows inside a row, off the clock edges, and leave them at a new value
@@ -652,13 +800,92 @@ module roval_seq_tb;
         run_edges(row_edges(wake));
     endtask
 
+    // Rows of low_edges clock periods with PD high for the given time between them, from a cold
+    // row in retention mode. Every row long enough for READY under the cold rule must raise it.
+    task automatic short_rows(input bit mode, input int rows, input int wake, input int low_edges,
+                              input realtime high);
+        int due;
+
+        label = $sformatf("short rows, retain=%0d refresh_rows=%0d wake=%0d, %0d cycles low, %0.1f ns high",
+                          mode, rows, wake, low_edges, high);
+        next_retain = mode;
+        next_rows = rows;
+        flip_retain = mode;
+        sleep_then_release(wake, 11.0, 17.0, 1'b0);
+        flip_retain = 1'b0;
+        due = ready_edge(wake, mode);
+        for (int row = 0; row < 12; row++) begin
+            if (mode && row > 0 && core === 1'b1 && sample === 1'b0)
+                short_warm++;
+            #(low_edges * PERIOD);
+            if (awake_edges >= due) begin
+                short_ready++;
+                if (ready !== 1'b1)
+                    fail($sformatf("row %0d of %0d edges has no READY", row, awake_edges));
+            end
+            pulse(1'b0, high);
+        end
+        wake_and_hold(wake);
+    endtask
+
+    // Stop the clock in power-down after some edges and start it again before or after the release.
+    // No output may move while it is stopped, so CORE and SAMPLE at the release are those that the
+    // last edge left, and in plain mode the row runs as usual.
+    task automatic stopped_clock(input bit mode, input int rows, input int wake, input int pd_edges,
+                                 input int blank_cycles, input bit start_after);
+        bit core_left;
+        bit sample_left;
+
+        label = $sformatf("clock stopped, retain=%0d refresh_rows=%0d wake=%0d, %0d edges of PD, %0d cycles, %s",
+                          mode, rows, wake, pd_edges, blank_cycles,
+                          start_after ? "started after release" : "started before release");
+        if (mode) begin
+            fresh_hold(wake, rows);
+        end else begin
+            next_retain = 1'b0;
+            sleep_then_release(wake, 11.0, 17.0, 1'b0);
+            wake_and_hold(wake);
+        end
+
+        at_edge(11.0);
+        pd = 1'b1;
+        run_edges(pd_edges);
+        @(negedge clock_free);
+        #(1.0);
+        clock_on = 1'b0;
+        core_left = core;
+        sample_left = sample;
+        repeat (blank_cycles) @(posedge clock_free);
+
+        if (start_after) begin
+            @(posedge clock_free);
+            #(17.0);
+            pd = 1'b0;
+            repeat (3) @(posedge clock_free);
+        end
+        @(negedge clock_free);
+        #(1.0);
+        stopped_rows++;
+        expect_row(core_left, sample_left, "clock started again");
+        clock_on = 1'b1;
+        if (!start_after) begin
+            run_edges(3);
+            at_edge(17.0);
+            pd = 1'b0;
+        end
+        wake_and_hold(wake);
+    endtask
+
     // STIMULUS
     realtime release_offsets[6] = '{-0.3, -0.002, 0.0, 0.002, 0.3, 17.0};
     realtime abort_delays[5] = '{0.002, 0.3, 20.0, 49.7, 49.998};
     realtime abort_widths[2] = '{3.0, 107.0};
     realtime age_offsets[3] = '{-0.002, 0.0, 0.002};
+    realtime short_highs[3] = '{3.0, 43.0, 93.0};
     int      abort_wakes[7] = '{0, 1, 2, 7, 31, 32, 63};
-    int      retention_wakes[4];
+    int      short_wakes[5] = '{0, 12, 24, 40, 41};
+    int      short_rows_of[3] = '{0, 1, 15};
+    int      retention_wakes[6];
 
     initial begin
         int wake;
@@ -742,10 +969,13 @@ module roval_seq_tb;
         end
 
         // RETENTION MODE
+        // wake_cycles around the warm least value, the cold row's least READY and the warm close
         retention_wakes[0] = 0;
-        retention_wakes[1] = window_edges > 1 ? window_edges - 1 : 1;
-        retention_wakes[2] = window_edges < 62 ? window_edges + 1 : 62;
-        retention_wakes[3] = 63;
+        retention_wakes[1] = 12;
+        retention_wakes[2] = cold_ready - SYNC_EDGES - SETTLE_EDGES - 1;
+        retention_wakes[3] = cold_ready - SYNC_EDGES - SETTLE_EDGES + 1;
+        retention_wakes[4] = warm_close_edge - SYNC_EDGES - SETTLE_EDGES;
+        retention_wakes[5] = 63;
 
         // Refresh every refresh_rows + 1 rows, for every value
         for (int rows = 0; rows <= MOST_ROWS; rows++)
@@ -765,45 +995,69 @@ module roval_seq_tb;
                 end
         end
 
-        // Retain flipped in power-down clears the hold, and leaving retention runs plain rows
+        // A flip of retain in power-down clears the hold, leaving retention runs plain rows, and
+        // entering it again starts with a cold row
         label = "retain flipped in power-down";
-        fresh_hold(5);
+        fresh_hold(5, MOST_ROWS);
         flip_retain = 1'b1;
         sleep_then_release(5, 11.0, 17.0, 1'b0);
         flip_retain = 1'b0;
-        age_checks++;
-        if (core !== 1'b1 || sample !== 1'b1)
-            fail($sformatf("refresh row expected after a flip of retain, seen core=%b sample=%b", core, sample));
+        mode_checks++;
+        expect_row(1'b1, 1'b1, "cold row after a flip of retain");
         wake_and_hold(5);
         sleep_then_release(5, 11.0, 17.0, 1'b0);
+        mode_checks++;
+        expect_row(1'b0, 1'b0, "hold row after a completed cold row");
         wake_and_hold(5);
         next_retain = 1'b0;
         sleep_then_release(5, 11.0, 17.0, 1'b0);
+        mode_checks++;
+        expect_row(1'b1, 1'b1, "plain row after leaving retention");
         wake_and_hold(5);
         next_retain = 1'b1;
         sleep_then_release(5, 11.0, 17.0, 1'b0);
+        mode_checks++;
+        expect_row(1'b1, 1'b1, "cold row after entering retention");
         wake_and_hold(5);
 
-        // Age expiry in a long power-down, released near the expiry edge
-        age_in_power_down(-3, 17.0);
-        for (int late = 0; late <= 1; late++)
-            foreach (age_offsets[i])
-                age_in_power_down(late, age_offsets[i]);
-        age_in_power_down(40, 17.0);
+        // Age expiry in a long power-down, released near the expiry edge and near edges 1 and 2 of
+        // the row, with hold rows and with warm rows pending
+        for (int pass = 0; pass < 2; pass++) begin
+            int rows;
 
-        // Age expiry over a run of long hold rows
+            rows = pass == 0 ? MOST_ROWS : 0;
+            age_in_power_down(rows, -3, 17.0);
+            for (int late = -2; late <= 1; late++)
+                foreach (age_offsets[i])
+                    age_in_power_down(rows, late, age_offsets[i]);
+            age_in_power_down(rows, 40, 17.0);
+        end
+
+        // Age expiry over a run of long hold rows, and inside one long row
         age_in_rows(0);
         age_in_rows(63);
+        for (int kind = 0; kind <= 2; kind++) begin
+            age_in_one_row(0, kind);
+            age_in_one_row(40, kind);
+        end
 
-        // PD and reset inside the window and across its close, and in hold rows
+        // PD and reset at each edge of a cold row and of a warm row, and in hold rows
         foreach (retention_wakes[w]) begin
             wake = retention_wakes[w];
-            for (after_edges = 0; after_edges <= row_edges(wake) - 1; after_edges++)
+            for (int kind = 0; kind <= 2; kind += 2)
+                for (after_edges = 0; after_edges <= row_edges(wake) - 1; after_edges++)
+                    foreach (abort_delays[d])
+                        foreach (abort_widths[p])
+                            for (pulse_kind = 0; pulse_kind < 2; pulse_kind++)
+                                retention_abort(wake, kind, after_edges, abort_delays[d], abort_widths[p],
+                                                pulse_kind[0]);
+        end
+        foreach (retention_wakes[w]) begin
+            wake = retention_wakes[w];
+            for (after_edges = 0; after_edges <= cold_close_edge + 2; after_edges++)
                 foreach (abort_delays[d])
                     foreach (abort_widths[p])
-                        for (pulse_kind = 0; pulse_kind < 2; pulse_kind++)
-                            retention_abort(wake, 0, after_edges, abort_delays[d], abort_widths[p],
-                                            pulse_kind[0]);
+                        retention_abort(wake, 4, after_edges, abort_delays[d], abort_widths[p], 1'b0);
         end
         foreach (retention_wakes[w]) begin
             wake = retention_wakes[w];
@@ -811,9 +1065,26 @@ module roval_seq_tb;
                 foreach (abort_widths[p])
                     for (pulse_kind = 0; pulse_kind < 2; pulse_kind++)
                         retention_abort(wake, 1, after_edges, 20.0, abort_widths[p], pulse_kind[0]);
-                retention_abort(wake, 2, after_edges, 20.0, 107.0, 1'b0);
+                retention_abort(wake, 3, after_edges, 20.0, 107.0, 1'b0);
             end
         end
+
+        // Rows 2.5 us and 3 us long with a short power-down, in both modes
+        foreach (short_wakes[w])
+            foreach (short_highs[h])
+                for (int low_edges = 50; low_edges <= 60; low_edges += 10) begin
+                    short_rows(1'b0, 0, short_wakes[w], low_edges, short_highs[h]);
+                    foreach (short_rows_of[r])
+                        short_rows(1'b1, short_rows_of[r], short_wakes[w], low_edges, short_highs[h]);
+                end
+
+        // Clock stopped in power-down, for 30 us and for 2 ms, past the hold's age
+        for (int mode = 0; mode < 2; mode++)
+            for (int pd_edges = 0; pd_edges <= 3; pd_edges++)
+                for (int start_after = 0; start_after < 2; start_after++) begin
+                    stopped_clock(mode[0], 0, 12, pd_edges, 600, start_after[0]);
+                    stopped_clock(mode[0], 2, 30, pd_edges, 2 * age_limit, start_after[0]);
+                end
 
         // Mode pins moved inside rows
         for (int trial = 0; trial < 60; trial++) begin
@@ -861,8 +1132,17 @@ module roval_seq_tb;
         report("moves", moves);
         report("ties", ties);
         report("rows", pattern_rows);
+        report("warm", warm_rows);
+        report("cold", cold_rows);
         report("ages", age_checks);
         report("aborts", aborts);
+        report("start_cuts", start_cuts);
+        report("sample_cuts", sample_cuts);
+        report("cold_cuts", cold_cuts);
+        report("short_ready", short_ready);
+        report("short_warm", short_warm);
+        report("stopped", stopped_rows);
+        report("modes", mode_checks);
         report("toggles", toggles);
         report("async", async_checks);
         report("cycles", cycles);

@@ -16,13 +16,24 @@ module roval_seq (
 );
 
     localparam logic [6:0] SETTLE_CYCLES = 7'd8;  // READY after BOOST falls
-    localparam int WINDOW_CYCLES = 60;            // refresh window, 3 us
+    localparam int START_CYCLES = 24;             // warm row, core settling with the switch open
+    localparam int SAMPLE_CYCLES = 20;            // switch closed, PGH following PG
+    localparam int COLD_CYCLES = 30;              // cold row, core settling with CH joined
+    localparam int COLD_READY_EDGES = 34;         // least READY delay of a cold row, from release
     localparam int AGE_LIMIT = 20000;             // hold age, 1 ms
 
-    localparam int WINDOW_WIDTH = $clog2(WINDOW_CYCLES + SETTLE_CYCLES + 1);
+    // Row phase, counted from the edge where the synchroniser lets go (edge 2)
+    localparam int WARM_OPEN = START_CYCLES;
+    localparam int WARM_CLOSE = START_CYCLES + SAMPLE_CYCLES;
+    localparam int COLD_CLOSE = COLD_CYCLES + SAMPLE_CYCLES;
+    localparam int COLD_READY = COLD_READY_EDGES - 2;
+    localparam int PHASE_MOST = WARM_CLOSE > COLD_CLOSE
+                              ? (WARM_CLOSE > COLD_READY ? WARM_CLOSE : COLD_READY)
+                              : (COLD_CLOSE > COLD_READY ? COLD_CLOSE : COLD_READY);
+
+    localparam int PHASE_WIDTH = $clog2(PHASE_MOST + 2);
     localparam int AGE_WIDTH = $clog2(AGE_LIMIT);
-    localparam logic [WINDOW_WIDTH-1:0] WINDOW_LOAD = WINDOW_CYCLES + SETTLE_CYCLES;
-    localparam logic [WINDOW_WIDTH-1:0] WINDOW_END = SETTLE_CYCLES;
+    localparam logic [PHASE_WIDTH-1:0] PHASE_LAST = '1;
     localparam logic [AGE_WIDTH-1:0] AGE_LAST = AGE_LIMIT - 1;
 
     // PD acts as an asynchronous reset, so READY falls and BOOST rises without a clock.
@@ -37,13 +48,14 @@ module roval_seq (
     logic [6:0] count;      // wake_cycles + 8 down to 0
     logic [6:0] count_next;
 
-    logic                    retain_mode;   // registered retain
-    logic                    valid;         // the hold holds a completed sample
-    logic [5:0]              held_rows;     // hold rows since the last window close
-    logic                    hold_started;  // a hold row has passed the synchroniser
-    logic [AGE_WIDTH-1:0]    age;           // cycles since the last window close
-    logic [WINDOW_WIDTH-1:0] window;        // WINDOW_CYCLES + 8 down to 0 in a refresh row
-    logic [WINDOW_WIDTH-1:0] window_next;
+    logic                   retain_mode;   // registered retain
+    logic                   valid;         // the hold holds a completed sample
+    logic [5:0]             held_rows;     // hold rows since the last completed sample
+    logic                   hold_started;  // a hold row has passed the synchroniser
+    logic [AGE_WIDTH-1:0]   age;           // cycles since the last completed sample
+    logic                   warm;          // the running row is a warm refresh
+    logic [PHASE_WIDTH-1:0] phase;         // edges since hold_sync fell, saturating
+    logic [PHASE_WIDTH-1:0] phase_next;
 
     // RELEASE SYNCHRONISER
     always_ff @(posedge clk or negedge clear_n) begin
@@ -55,6 +67,9 @@ module roval_seq (
             hold_sync <= hold_meta;
         end
     end
+
+    logic row_start;  // the edge where hold_sync falls
+    assign row_start = hold_sync & ~hold_meta;
 
     // WAKE COUNTER
     // wake_cycles is loaded on every edge while the synchroniser holds, without a synchroniser
@@ -75,30 +90,53 @@ module roval_seq (
             count <= count_next;
     end
 
-    // WINDOW COUNTER
-    // Loaded like the wake counter, so SAMPLE falls on the same edge as BOOST would for
-    // wake_cycles = WINDOW_CYCLES, and READY waits until both counters are empty.
-    logic window_row;
-    assign window_row = retain_mode & sample;
-
+    // PHASE COUNTER
     always_comb begin
         if (hold_sync)
-            window_next = window_row ? WINDOW_LOAD : '0;
-        else if (window != '0)
-            window_next = window - 1'b1;
+            phase_next = '0;
+        else if (phase != PHASE_LAST)
+            phase_next = phase + 1'b1;
         else
-            window_next = '0;
+            phase_next = PHASE_LAST;
     end
 
     always_ff @(posedge clk or negedge clear_n) begin
         if (!clear_n)
-            window <= '0;
+            phase <= '0;
         else
-            window <= window_next;
+            phase <= phase_next;
     end
 
-    logic closing;
-    assign closing = window_row & ~hold_meta & (window_next == WINDOW_END);
+    // ROW KIND
+    // The kind is taken on the edge where hold_sync falls, from what the power-down left. A row
+    // that starts with the core running, the switch open and the hold valid is a warm refresh.
+    // Any other row that runs the core is cold, and SAMPLE rises on that edge if it is low.
+    logic window_row;  // retention row that runs the core
+    logic row_warm;
+    logic row_cold;
+
+    assign window_row = retain_mode & core;
+    assign row_warm = row_start ? window_row & ~sample & valid : warm;
+    assign row_cold = window_row & ~row_warm;
+
+    always_ff @(posedge clk or negedge clear_n) begin
+        if (!clear_n)
+            warm <= 1'b0;
+        else
+            warm <= row_warm;
+    end
+
+    logic [PHASE_WIDTH-1:0] open_at;
+    logic [PHASE_WIDTH-1:0] close_at;
+    logic                   opening;
+    logic                   closing;
+    logic                   cold_wait;  // READY held for the cold row's least delay
+
+    assign open_at = row_warm ? PHASE_WIDTH'(WARM_OPEN) : '0;
+    assign close_at = row_warm ? PHASE_WIDTH'(WARM_CLOSE) : PHASE_WIDTH'(COLD_CLOSE);
+    assign opening = window_row & ~hold_meta & ~sample & (phase_next == open_at);
+    assign closing = window_row & ~hold_meta & sample & (phase_next == close_at);
+    assign cold_wait = row_cold & (phase_next < PHASE_WIDTH'(COLD_READY));
 
     // ROW DECISION
     // retain and refresh_rows are taken on every edge while PD is high, so they must be static
@@ -106,14 +144,18 @@ module roval_seq (
     // than a cycle before PD falls still gives a hold row, whose hold is then at most one cycle
     // past the limit. The valid flag is clear by then, so the next row refreshes.
     logic       expired;
+    logic       mode_change;
+    logic       cold_start;
     logic       valid_kept;
     logic [5:0] held_next;
-    logic       run_core;  // the next row runs the core and samples it
+    logic       refresh;  // the next row runs the core
 
     assign expired = valid & (age == AGE_LAST);
-    assign valid_kept = valid & ~expired;
+    assign mode_change = pd & (retain != retain_mode);
+    assign cold_start = ~pd & hold_sync & retain_mode & sample;
+    assign valid_kept = valid & ~expired & ~mode_change & ~cold_start;
     assign held_next = held_rows + {5'd0, hold_started & (held_rows != 6'd63)};
-    assign run_core = ~retain | ~valid_kept | (held_next >= refresh_rows);
+    assign refresh = ~valid_kept | (held_next >= refresh_rows);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
@@ -124,10 +166,12 @@ module roval_seq (
 
     // HOLD STATE
     // hold_started can go metastable when PD rises on the edge that sets it, so the row count
-    // takes it one edge later rather than decoding the synchroniser directly. A refresh chosen
-    // on a closing edge, which only a PD rising on that edge can cause, wins over the close and
-    // costs at most an extra refresh. The age rests at 0 until the hold is valid, so it counts
-    // from the window's close.
+    // takes it one edge later rather than decoding the synchroniser directly. A row that starts
+    // with SAMPLE high clears the valid flag on its first edge, because its switch closed onto a
+    // core that had only just been released. PD is read directly there, so the age does not use
+    // that term, and an edge that misses a release is followed by one that clears the flag while
+    // hold_sync is still high. A completed sample sets the flag whatever PD does next, and the
+    // age and the row count restart from that edge.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             valid <= 1'b0;
@@ -135,10 +179,10 @@ module roval_seq (
             hold_started <= 1'b0;
             age <= '0;
         end else begin
-            valid <= (closing | valid_kept) & ~(pd & run_core);
+            valid <= closing | valid_kept;
             held_rows <= closing ? 6'd0 : held_next;
-            hold_started <= hold_sync & ~hold_meta & retain_mode & ~sample;
-            age <= valid_kept ? age + 1'b1 : '0;
+            hold_started <= row_start & retain_mode & ~core;
+            age <= valid & ~expired & ~closing ? age + 1'b1 : '0;
         end
     end
 
@@ -147,15 +191,24 @@ module roval_seq (
     // PD is not synchronised here, so a change on the edge that PD's fall meets can be half
     // taken, and this order leaves at worst a running core with the switch open, never the
     // switch closed onto a parked core. A power-down must span two edges to show the next row.
+    // SAMPLE is not dropped at PD, because the control block gates it with PD.
+    logic want_core;
+    logic want_sample;
+
+    assign want_core = ~retain | refresh;
+    assign want_sample = ~retain | ~valid_kept;
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             core <= 1'b1;
             sample <= 1'b1;
         end else if (pd) begin
-            core <= run_core | sample;
-            sample <= run_core & core;
+            core <= want_core | sample;
+            sample <= want_sample & core;
         end else if (closing) begin
             sample <= 1'b0;
+        end else if (opening) begin
+            sample <= 1'b1;
         end
     end
 
@@ -168,7 +221,7 @@ module roval_seq (
             ready <= 1'b0;
         end else begin
             boost <= hold_meta | (count_next > SETTLE_CYCLES);
-            ready <= ~hold_meta & (count_next == 7'd0) & (window_next == '0);
+            ready <= ~hold_meta & (count_next == 7'd0) & ~cold_wait;
         end
     end
 
