@@ -26,7 +26,8 @@ CROSSING_CORNERS := $(call names,corner,$(CROSSINGS))
 CROSSING_JOBS ?= 3
 
 WAKE_RUNS := build/wake_cycles
-WAKE_COARSE ?= 12,16,20,24,28,32,36,40
+WAKE_COARSE_plain ?= 12,16,20,24,28,32,36,40
+WAKE_COARSE_warm ?= 4,8,12,16,20,24
 WAKE_JOBS ?= 3
 
 .PHONY: all frame model seq flow bench test unit crossings wake-cycles rtl layout picture plots check-pdk check-bench clean
@@ -79,22 +80,29 @@ crossing-%:
 	  echo $$? > build/crossings/$*.$$corner.status; \
 	done
 
-# least wake_cycles over the corners and the mismatch samples, outside CI, into doc/wake_cycles.rst
+# least wake_cycles of plain rows and of warm rows over the corners and the mismatch samples,
+# outside CI, into doc/wake_cycles.rst and doc/wake_cycles_warm.rst (make -j2 runs both kinds at once)
 # The script chooses each run from the figures so far and stops once the boundary is one value wide.
-# Runs follow one another, because two calls at once would share the frame bench's folder.
-wake-cycles: check-pdk rtl layout
-	rm -rf $(WAKE_RUNS)
-	@mkdir -p $(WAKE_RUNS)
+wake-cycles: wake-cycles-plain wake-cycles-warm
+
+wake-cycles-plain: WAKE_BENCH = frame
+wake-cycles-plain: WAKE_NOTE = doc/wake_cycles.rst
+wake-cycles-warm: WAKE_BENCH = warm
+wake-cycles-warm: WAKE_NOTE = doc/wake_cycles_warm.rst
+
+wake-cycles-%: check-pdk rtl layout
+	rm -rf $(WAKE_RUNS)/$*
+	@mkdir -p $(WAKE_RUNS)/$*
 	@while :; do \
-	  step=$$(python3 sweeps/wake_cycles.py next $(WAKE_RUNS) --coarse $(WAKE_COARSE)) || exit 1; \
+	  step=$$(python3 sweeps/wake_cycles.py --kind $* next $(WAKE_RUNS)/$* --coarse $(WAKE_COARSE_$*)) || exit 1; \
 	  test -n "$$step" || break; \
 	  set -- $$step; name=$$1; shift; \
-	  echo "wake-cycles $$name: $(SIGNOFF) sim $(CONFIG) frame $$*"; \
-	  $(SIGNOFF) sim $(CONFIG) frame $$* -j $(WAKE_JOBS) --out $(WAKE_RUNS)/$$name > $(WAKE_RUNS)/$$name.log 2>&1; \
-	  echo $$? > $(WAKE_RUNS)/$$name.status; \
-	  grep -E '^row (frame_ready|ready_err_mc),' $(WAKE_RUNS)/$$name.log || true; \
+	  echo "wake-cycles $* $$name: $(SIGNOFF) sim $(CONFIG) $(WAKE_BENCH) $$*"; \
+	  $(SIGNOFF) sim $(CONFIG) $(WAKE_BENCH) $$* -j $(WAKE_JOBS) --out $(WAKE_RUNS)/$*/$$name > $(WAKE_RUNS)/$*/$$name.log 2>&1; \
+	  echo $$? > $(WAKE_RUNS)/$*/$$name.status; \
+	  grep -E '^row [a-z_]*ready[a-z_]*,' $(WAKE_RUNS)/$*/$$name.log || true; \
 	done
-	python3 sweeps/wake_cycles.py table $(WAKE_RUNS) doc/wake_cycles.rst
+	python3 sweeps/wake_cycles.py --kind $* table $(WAKE_RUNS)/$* $(WAKE_NOTE)
 
 rtl: $(VVP)
 

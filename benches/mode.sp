@@ -6,9 +6,9 @@ ROVAL retention pin changed in every row, with the sequencer acting
 
 * ROWS
 * Five rows of 5 us from 1.5 us, 1 us apart. retain rises inside the plain row 1, pulses low inside
-* the refresh row 2, falls inside the hold row 3 and rises again inside the plain row 4, each
-* after READY. The sequencer registers it only in power-down, so row 5 is a refresh row and no
-* row sees CORE or SAMPLE move.
+* the cold row 2, falls inside the hold row 3 and rises again inside the plain row 4, each after
+* READY. The sequencer registers it only in power-down, so row 5 is a cold row, and CORE and
+* SAMPLE move inside a row only at the cold window's close.
 vdd vdd 0 {vdd}
 vdigital digital 0 {vdd}
 vpd pdsrc 0 pwl(0 {vdd} 1.503u {vdd} 1.505u 0 6.5u 0 6.502u {vdd} 7.503u {vdd} 7.505u 0 12.5u 0 12.502u {vdd}

@@ -202,7 +202,8 @@ def gather(run):
     refresh.update(period_us=defaults.period_us, active_us=defaults.active_us, wake_cycles=defaults.wake_cycles)
 
     return {"curves": curves, "wake": wake, "loops": loops, "samples": samples, "supply": supply_curves(spec / "model"),
-            "refresh": refresh, "hold": hold_trace(spec / "retention" / "typ" / "retention.dat")}
+            "refresh": refresh, "hold": hold_trace(spec / "retention" / "typ" / "retention.dat"),
+            "warm": warm_traces(spec / "warm" / "typ" / "warm.dat")}
 
 
 def supply_curves(folder):
@@ -234,6 +235,42 @@ def hold_trace(path):
         trace[name] = [values[index] for index in keep]
     trace["supply"] = [-supply[index] for index in keep]  # i(vdd) flows into the source
     return trace
+
+
+def row_kind(time, core, sample, release):
+    """cold, warm or hold, from CORE and SAMPLE 0.1 us after a release."""
+    moment = release + 0.1e-6
+    index = next((index for index, value in enumerate(time) if value >= moment), None)
+    if index is None:
+        return None
+    levels = (core[index] > VDD / 2, sample[index] > VDD / 2)
+    return {(True, True): "cold", (True, False): "warm", (False, False): "hold"}.get(levels)
+
+
+def warm_traces(path):
+    """The first cold row and the first warm refresh row of the warm bench, each from 0.3 us before
+    its release to its power-down, on a time axis from the release."""
+    time, (pd, core, sample, ready, vbuf, _, _) = read_wrdata(path, 7)
+    downs = crossings(time, pd, VDD / 2, True)
+    rises = crossings(time, ready, VDD / 2, True)
+    traces = {}
+    for release in crossings(time, pd, VDD / 2, False):
+        kind = row_kind(time, core, sample, release)
+        down = next((value for value in downs if value > release), None)
+        if kind not in ("cold", "warm") or kind in traces or down is None:
+            continue
+        ready_at = next((value for value in rises if release < value < down), None)
+        if ready_at is None:
+            raise DataError(f"{path}: READY never rises in the {kind} row")
+        keep = [index for index, moment in enumerate(time) if release - 0.3e-6 <= moment <= down]
+        trace = {"ready_at": ready_at - release, "time": [time[index] - release for index in keep]}
+        for name, values in (("pd", pd), ("core", core), ("sample", sample), ("ready", ready), ("vbuf", vbuf)):
+            trace[name] = [values[index] for index in keep]
+        traces[kind] = trace
+    missing = [kind for kind in ("cold", "warm") if kind not in traces]
+    if missing:
+        raise DataError(f"{path}: no whole {' or '.join(missing)} row")
+    return traces
 
 
 # PLOTS
@@ -374,6 +411,31 @@ def plot_hold(pyplot, hold):
     return figure
 
 
+def plot_warm(pyplot, traces):
+    figure, (logic, analog) = pyplot.subplots(2, 1, sharex=True, figsize=(6.4, 4.6), layout="constrained",
+                                              gridspec_kw={"height_ratios": [1.3, 2]})
+    warm = traces["warm"]
+    stack_logic(logic, [1e6 * value for value in warm["time"]], warm, ("PD", "CORE", "SAMPLE", "READY"),
+                "Warm refresh row against a cold row at typ, 10 pF")
+    colours = {"cold": "tab:grey", "warm": "tab:blue"}
+    for kind in ("cold", "warm"):
+        trace = traces[kind]
+        ready_us = 1e6 * trace["ready_at"]
+        analog.plot([1e6 * value for value in trace["time"]], [1e3 * value for value in trace["vbuf"]],
+                    color=colours[kind], label=f"{kind} row, READY at {ready_us:.2f} us")
+        analog.axvline(ready_us, color=colours[kind], linestyle="--", linewidth=1)
+    logic.axvline(1e6 * warm["ready_at"], color=colours["warm"], linestyle="--", linewidth=1)
+    final = 1e3 * warm["vbuf"][-1]
+    analog.axhspan(final - BAND_MV, final + BAND_MV, color="tab:green", alpha=0.25, label=f"warm final ± {BAND_MV:g} mV")
+    analog.set_ylim(final - 60, final + 140)
+    analog.set_xlim(-0.3, 4)
+    analog.set_xlabel("Time from release (us)")
+    analog.set_ylabel("VBUF (mV)")
+    analog.grid(alpha=0.3)
+    analog.legend(fontsize="small", loc="lower right")
+    return figure
+
+
 def draw(data, output):
     import matplotlib
 
@@ -389,6 +451,7 @@ def draw(data, output):
         ("idd_period.png", plot_supply, data["supply"]),
         ("idd_refresh.png", plot_refresh, data["refresh"]),
         ("hold_row.png", plot_hold, data["hold"]),
+        ("warm_row.png", plot_warm, data["warm"]),
     )
     for name, plot, series in plots:
         figure = plot(pyplot, series)

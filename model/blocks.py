@@ -23,12 +23,38 @@ MATCHED = [
 ]
 
 
+# SEQUENCER
+CLOCK_S = 50e-9  # 20 MHz sequencer clock
+RTL = ROOT / "rtl" / "roval_seq.sv"
+
+# localparam of the RTL, and the key that the model keeps its value under
+TIMING = (
+    ("START_CYCLES", "start_cycles"),  # warm row, SAMPLE rises on edge 2 + START_CYCLES
+    ("SAMPLE_CYCLES", "sample_cycles"),
+    ("COLD_CYCLES", "cold_settle_cycles"),  # cold row, SAMPLE falls on edge 2 + COLD + SAMPLE
+    ("COLD_READY_EDGES", "cold_ready_edges"),  # least READY edge of a cold row
+)
+
+# CORE and SAMPLE of each row kind at release
+ROW_PINS = {"plain": (1, 1), "hold": (0, 0), "warm": (1, 0), "cold": (1, 1)}
+
+# rows of model/benches/sequencer.sp with refresh_rows = 1, the first after a reset
+SEQUENCER_ROWS = ("cold", "hold", "warm", "hold")
+
+
+def edge_time(edge, phase=0.5 * CLOCK_S):
+    """Release to clock edge n, where the first edge comes phase after release."""
+    return phase + (edge - 1) * CLOCK_S
+
+
 # RELEASE ROWS
 # name, kind, BOOST high after the release, in the order that the release bench runs them
 RELEASE_ROWS = (
     ("first", "plain", True),
     ("plain_settled", "plain", False),
     ("plain", "plain", True),
+    ("warm_settled", "warm", False),
+    ("warm", "warm", True),
     ("hold_settled", "hold", False),
     ("hold", "hold", True),
 )
@@ -36,7 +62,7 @@ FIRST_RELEASE_S = 1e-6
 ROW_ACTIVE_S = 8e-6  # release to power-down
 ROW_DOWN_S = 1e-6  # power-down between rows
 FINAL_DOWN_S = 6e-6  # power-down after the last row, long enough to settle
-RELEASE_BOOST_S = 41.5 * 50e-9  # wake_cycles = 40 at the mean clock phase
+RELEASE_BOOST_S = edge_time(2 + 40)  # wake_cycles = 40 at the mean clock phase
 EDGE_S = 2e-9
 
 # The sign-off runs use these settings, so the model's curve sees the same device cards.
@@ -113,45 +139,68 @@ def mismatch_header(header):
     return text.replace(".param MC_MM_SWITCH=0", ".param MC_MM_SWITCH=1")
 
 
-def release_schedule():
+def release_schedule(timing):
     """Release, BOOST's fall, power-down and the end of the power-down after it, of every row of
-    the release bench."""
+    the release bench, and a warm row's sample window at the mean clock phase."""
     rows = []
     for index, (name, kind, boosted) in enumerate(RELEASE_ROWS):
         release = FIRST_RELEASE_S + index * (ROW_ACTIVE_S + ROW_DOWN_S)
+        window = None
+        if kind == "warm":
+            opens = 2 + timing["start_cycles"]
+            window = (release + edge_time(opens), release + edge_time(opens + timing["sample_cycles"]))
         rows.append({"name": name, "kind": kind, "release": release, "down": release + ROW_ACTIVE_S,
                      "end": release + ROW_ACTIVE_S + ROW_DOWN_S,
-                     "boost": release + RELEASE_BOOST_S if boosted else release})
+                     "boost": release + RELEASE_BOOST_S if boosted else release, "window": window})
     return rows
 
 
 def pwl(rows, pin):
-    """PWL points of pd, boost or mode (CORE and SAMPLE together) over the rows, each edge EDGE_S long.
-    PD and BOOST are high in power-down. The mode changes halfway through the power-down before a row
-    of the other kind, as the sequencer changes it."""
+    """PWL points of pd, boost, core or sample over the rows, each edge EDGE_S long. PD and BOOST are
+    high in power-down. CORE and SAMPLE take the next row's levels halfway through the power-down
+    before it, as the sequencer sets them, and a warm row's SAMPLE is high over its window."""
+    if pin not in ("pd", "boost", "core", "sample"):
+        raise BenchError(f"no PWL for pin {pin}")
     high, low = "{vdd}", "0"
-    changes = []
-    kind = "plain"
+    targets = []
     for row in rows:
         if pin == "pd":
-            changes += [(row["release"], low), (row["down"], high)]
+            targets += [(row["release"], low), (row["down"], high)]
         elif pin == "boost":
-            changes += [(row["boost"], low), (row["down"], high)]
-        elif pin == "mode":
-            if row["kind"] != kind:
-                changes.append((row["release"] - ROW_DOWN_S / 2, high if row["kind"] == "plain" else low))
-                kind = row["kind"]
+            targets += [(row["boost"], low), (row["down"], high)]
         else:
-            raise BenchError(f"no PWL for pin {pin}")
+            core, sample = ROW_PINS[row["kind"]]
+            targets.append((row["release"] - ROW_DOWN_S / 2, high if (core if pin == "core" else sample) else low))
+            if pin == "sample" and row["window"]:
+                targets += [(row["window"][0], high), (row["window"][1], low)]
+
     level = high
     points = [f"0 {level}"]
-    for time, new_level in changes:
-        points.append(f"{time:.6g} {level} {time + EDGE_S:.6g} {new_level}")
-        level = new_level
+    for time, new_level in targets:
+        if new_level != level:
+            points.append(f"{time:.6g} {level} {time + EDGE_S:.6g} {new_level}")
+            level = new_level
     return " ".join(points)
 
 
-def build_sequencer(folder, source=ROOT / "rtl" / "roval_seq.sv"):
+def sequencer_timing(text):
+    """The fast wake's cycle counts from the sequencer's localparams. A name that is missing or set
+    twice, or a value that is not a plain number, is an error, so a renamed or derived parameter
+    stops the model rather than leaving it on stale timing."""
+    code = re.sub(r"/\*.*?\*/|//[^\n]*", "", text, flags=re.S)
+    found = {}
+    for name, key in TIMING:
+        values = re.findall(rf"\blocalparam\b[^;=]*?\b{name}\s*=\s*([^;,]+)[;,]", code)
+        if len(values) != 1:
+            raise BenchError(f"the sequencer RTL sets localparam {name} {len(values)} times, not once")
+        number = re.fullmatch(r"(?:\d*\s*'[sS]?[dD]\s*)?(\d[\d_]*)", values[0].strip())
+        if not number:
+            raise BenchError(f"localparam {name} = {values[0].strip()} is not a plain number")
+        found[key] = int(number.group(1).replace("_", ""))
+    return found
+
+
+def build_sequencer(folder, source=RTL):
     """Compile the sequencer's RTL into the run folder. A planted fault patches rtl/ in a copy of the
     project, so the copy's own RTL must be the one simulated, never build/rtl."""
     target = Path(folder) / "roval_seq.vvp"
@@ -256,7 +305,8 @@ def simulate(header, netlist, folder):
     def deck(name, **extra):
         return rename(compose(inline((BENCHES / f"{name}.sp").read_text()), {**names, **extra}))
 
-    blocks = {"temps": TEMPS}
+    timing = sequencer_timing(RTL.read_text())
+    blocks = {"temps": TEMPS, **timing}
 
     run_deck("pnp", deck("pnp"), folder)
     blocks["pnp_ln_current"], blocks["pnp_veb"] = sweep(folder / "pnp.dat")
@@ -305,12 +355,12 @@ def simulate(header, netlist, folder):
         blocks[f"follower_f3db_{mode}_hz"] = printed(log, "f3db")
         blocks[f"follower_slew_{mode}_v_per_s"] = printed(log, "slew_v_per_us") * 1e6
 
-    schedule = release_schedule()
-    fields = {"PD_PWL": pwl(schedule, "pd"), "BOOST_PWL": pwl(schedule, "boost"), "MODE_PWL": pwl(schedule, "mode"),
-              "STOP": f"{schedule[-1]['down'] + FINAL_DOWN_S:.4g}"}
-    run_deck("release", deck("release", **fields), folder)
-    release = table(folder / "release.dat", 3)
-    blocks["rows_t"], blocks["rows_vref"], blocks["rows_vbuf"], blocks["rows_supply"] = release.T
+    schedule = release_schedule(timing)
+    fields = {f"{pin.upper()}_PWL": pwl(schedule, pin) for pin in ("pd", "boost", "core", "sample")}
+    run_deck("release", deck("release", **fields, STOP=f"{schedule[-1]['down'] + FINAL_DOWN_S:.4g}"), folder)
+    release = table(folder / "release.dat", 5)
+    blocks["rows_t"], blocks["rows_vref"], blocks["rows_vbuf"], blocks["rows_supply"], *pins = release.T
+    blocks["rows_core"], blocks["rows_sample"] = pins
     blocks["rows"] = schedule
 
     log = run_deck("hold", deck("hold"), folder)
@@ -326,8 +376,12 @@ def simulate(header, netlist, folder):
 
 
 def check_refresh_period(log):
-    """The sequencer bench's three rows must be a refresh row and two hold rows, read from CORE's
-    level in the middle of each row as a share of the supply."""
-    levels = [printed(log, f"core_row{index}") for index in (1, 2, 3)]
-    if any(abs(level - expected) > 0.05 for level, expected in zip(levels, (1, 0, 0))):
-        raise BenchError(f"CORE in the sequencer bench's rows was {levels}, not a refresh row and two hold rows")
+    """The sequencer bench's rows must be of the kinds above, read from CORE's and SAMPLE's levels
+    just after each release as a share of the supply."""
+    levels = [(printed(log, f"core_row{index}"), printed(log, f"sample_row{index}"))
+              for index in range(1, len(SEQUENCER_ROWS) + 1)]
+    expected = [ROW_PINS[kind] for kind in SEQUENCER_ROWS]
+    if any(abs(level - want) > 0.05 for pair, pins in zip(levels, expected) for level, want in zip(pair, pins)):
+        shown = ", ".join(f"{core:.2f}/{sample:.2f}" for core, sample in levels)
+        raise BenchError(f"CORE/SAMPLE after each release of the sequencer bench were {shown}, "
+                         f"not the rows {', '.join(SEQUENCER_ROWS)}")

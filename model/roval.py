@@ -10,18 +10,17 @@ import numpy as np
 
 import blocks as benches
 
-CLOCK_S = 50e-9  # 20 MHz sequencer clock
+CLOCK_S = benches.CLOCK_S
 SETTLE_CYCLES = 8  # READY after BOOST falls
-WINDOW_CYCLES = 60  # refresh window, SAMPLE falls on edge 2 + 60
-AGE_LIMIT_S = 1e-3  # hold age at which the sequencer refreshes, 20000 cycles
+AGE_LIMIT_S = 1e-3  # hold age at which the hold is no longer valid, 20000 cycles
 RETENTION_ROWS = 15  # refresh_rows of the retention figure at the datasheet's timing
 SIGNAL_MV = 7.0  # wake and READY error limit
 MIRROR_RATIO = 8  # 8:1 mirror, and 8 pnp around the unit
 PNP_COUNT = 8
 
 # The pattern of model/benches/sequencer.sp, as refresh_rows, wake_cycles, active and period.
-# It runs the first refresh period after a reset.
-SEQUENCER_PATTERN = (2, 40, 6e-6, 7e-6)
+# Its figure is the warm refresh row and the hold row after it, as in steady operation.
+SEQUENCER_PATTERN = (1, 12, 6e-6, 7e-6)
 
 
 # INTERPOLATION
@@ -148,17 +147,23 @@ def draw(sigma, count, generator):
 class Wake:
     """The follower's slew-limited first-order response to the core's VREF after a release.
 
-    The core's own response is taken from the release bench as it is, both its start and the bump
-    that the follower's tail step leaves on VREF once BOOST falls. While BOOST is high the follower
-    has its boosted slew rate, bandwidth and offset. When BOOST falls, the boost current decays with
-    the bench's time constant, and the offset and bandwidth follow it.
+    VREF is taken from a boosted row of the release bench as it is: a plain row's start, or a warm
+    refresh row's start from the held PGH with the step that closing the switch gives, and in both
+    the bump that the follower's tail step leaves on VREF once BOOST falls. At another wake_cycles
+    than the bench's the bump moves with BOOST's fall, while the start and the closing step keep
+    the bench's timing. While BOOST is high the follower has its boosted slew rate, bandwidth and
+    offset. When BOOST falls, the boost current decays with the bench's time constant, and the
+    offset and bandwidth follow it.
     """
 
-    def __init__(self, data):
-        time = np.asarray(data["release_t"]) - data["release_at_s"]
-        core = np.asarray(data["release_vref"])
-        boost_at = data["boost_at_s"] - data["release_at_s"]
-        self.core_final = float(data["release_vref_final"])
+    def __init__(self, data, kind="plain"):
+        if f"wake_{kind}" not in data:
+            raise ValueError(f"the release bench has no boosted {kind} row to take a wake from")
+        trace = data[f"wake_{kind}"]
+        time = np.asarray(trace["time_s"])
+        core = np.asarray(trace["vref_v"])
+        boost_at = trace["boost_s"]
+        self.core_final = float(trace["final_v"])
         keep = (time >= 0) & (time <= boost_at)
         self.core_time = time[keep]
         self.core_shape = core[keep] / self.core_final
@@ -168,7 +173,7 @@ class Wake:
         self.slew = {mode: data[f"follower_slew_{mode}_v_per_s"] for mode in ("normal", "boost")}
         self.tau = {mode: 1 / (2 * math.pi * data[f"follower_f3db_{mode}_hz"]) for mode in ("normal", "boost")}
         self.offset = {mode: data[f"follower_offset_{mode}_v"] for mode in ("normal", "boost")}
-        self.decay = data["boost_decay_s"]
+        self.decay = data[f"decay_{kind}_s"]
 
     def core(self, time, final, boost_at):
         start = np.interp(time, self.core_time, self.core_shape, left=0.0, right=1.0)
@@ -196,18 +201,66 @@ class Wake:
         return final, ready_error, settle
 
 
-# SUPPLY CURRENT
+# SEQUENCER
 
 def boost_time(wake_cycles):
     """Release to BOOST's fall at the mean clock phase: BOOST falls on edge 2 + wake_cycles."""
     if wake_cycles != int(wake_cycles) or not 0 <= wake_cycles <= 63:
         raise ValueError("wake_cycles is a 6-bit value")
-    return (1.5 + wake_cycles) * CLOCK_S
+    return benches.edge_time(2 + wake_cycles)
 
+
+def ready_delay(states, kind, wake_cycles, phase=0.5 * CLOCK_S):
+    """Release to READY, 8 edges after BOOST falls, and in a cold row never before the least delay
+    that keeps a plain row honest."""
+    boost_time(wake_cycles)
+    edge = 2 + wake_cycles + SETTLE_CYCLES
+    if kind == "cold":
+        edge = max(edge, states["cold_ready_edges"])
+    elif kind not in ("plain", "hold", "warm"):
+        raise ValueError(f"no row kind {kind!r}")
+    return benches.edge_time(edge, phase)
+
+
+def sample_close(states, kind, phase=0.5 * CLOCK_S):
+    """Release to the edge on which a refresh row's sample is complete and SAMPLE falls."""
+    settle = {"warm": states["start_cycles"], "cold": states["cold_settle_cycles"]}[kind]
+    return benches.edge_time(2 + settle + states["sample_cycles"], phase)
+
+
+def hold_rows(refresh_rows, period_s, close_s):
+    """Hold rows after a refresh row whose sample closes close_s after its release: refresh_rows, or
+    fewer where the age limit comes first. The nth row after the refresh is released n periods after it."""
+    if refresh_rows != int(refresh_rows) or not 0 <= refresh_rows <= 63:
+        raise ValueError("refresh_rows is a 6-bit value")
+    rows = 0
+    while rows < refresh_rows and (rows + 1) * period_s < close_s + AGE_LIMIT_S:
+        rows += 1
+    return rows
+
+
+def refresh_periods(states, refresh_rows, period_s, opening="warm"):
+    """Refresh row and hold rows of each refresh period in steady retention mode, as (kind, rows).
+
+    The refresh that the row count asks for is warm while the hold is still valid at its release.
+    Where the age limit comes first the next row is cold, so past the limit the periods are cold,
+    or warm and cold in turn. The periods are followed from one that opens with the given kind
+    until the pattern repeats, and the repeating part is returned.
+    """
+    periods = []
+    while opening not in [kind for kind, _ in periods]:
+        close_s = sample_close(states, opening)
+        holds = hold_rows(refresh_rows, period_s, close_s)
+        periods.append((opening, holds))
+        opening = "warm" if (holds + 1) * period_s < close_s + AGE_LIMIT_S else "cold"
+    return periods[[kind for kind, _ in periods].index(opening):]
+
+
+# SUPPLY CURRENT
 
 def wake_charge(states, kind, wake_cycles, active_s):
-    """Charge that a wake adds to a plain or hold row over its settled current: the start, the
-    boost for wake_cycles cycles, its fade until power-down, and the parking after it."""
+    """Charge that a wake adds to a row over its settled current: the start, the boost for
+    wake_cycles cycles, its fade until power-down, and the parking after it."""
     boost_s = boost_time(wake_cycles)
     if active_s < boost_s:
         raise ValueError("the row powers down before BOOST falls")
@@ -224,36 +277,29 @@ def row_charge(states, kind, wake_cycles, active_s, period_s):
             + states["supply_pd_a"] * (period_s - active_s))
 
 
-def hold_rows(refresh_rows, period_s):
-    """Hold rows after each refresh row: refresh_rows, or fewer where the age limit comes first.
-    The age runs from the window's close, and the nth row after the refresh is released n periods
-    after it."""
-    if refresh_rows != int(refresh_rows) or not 0 <= refresh_rows <= 63:
-        raise ValueError("refresh_rows is a 6-bit value")
-    close_s = (1.5 + WINDOW_CYCLES) * CLOCK_S
-    rows = 0
-    while rows < refresh_rows and (rows + 1) * period_s < close_s + AGE_LIMIT_S:
-        rows += 1
-    return rows
-
-
-def mean_current(states, retain, refresh_rows, wake_cycles, active_s, period_s):
-    """Mean supply current over one refresh period. In retention mode that is a refresh row, which
-    draws as a plain row does, and its hold rows. In plain mode every row is a plain row."""
-    plain = row_charge(states, "plain", wake_cycles, active_s, period_s)
+def mean_current(states, retain, refresh_rows, wake_cycles, active_s, period_s, after_reset=False):
+    """Mean supply current over a refresh period. In plain mode every row is a plain row. In retention
+    mode a period is a refresh row and its hold rows, in the steady pattern of refresh_periods, or
+    with after_reset the first period after a reset, whose cold row starts from PGH as the initial
+    solve left it."""
     if not retain:
-        return plain / period_s
-    if active_s <= (2 + WINDOW_CYCLES) * CLOCK_S:
-        raise ValueError("a power-down inside the refresh window aborts every refresh")
-    holds = hold_rows(refresh_rows, period_s)
-    hold = row_charge(states, "hold", wake_cycles, active_s, period_s)
-    return (plain + holds * hold) / ((1 + holds) * period_s)
+        return row_charge(states, "plain", wake_cycles, active_s, period_s) / period_s
+    if after_reset:
+        states = {**states, "start_cold_c": states["start_first_c"]}
+        periods = [("cold", hold_rows(refresh_rows, period_s, sample_close(states, "cold")))]
+    else:
+        periods = refresh_periods(states, refresh_rows, period_s)
 
-
-def after_reset(states):
-    """The states of the first refresh period after a reset, whose refresh row starts from PGH as the
-    initial solve left it."""
-    return {**states, "start_plain_c": states["start_first_c"]}
+    charge = duration = 0.0
+    for kind, holds in periods:
+        # A power-down in the window only puts the refresh off, but a row that never outlasts
+        # the window's close never completes a sample.
+        if active_s <= sample_close(states, kind, phase=CLOCK_S):
+            raise ValueError(f"a {kind} row that powers down before its sample window closes never completes a refresh")
+        charge += (row_charge(states, kind, wake_cycles, active_s, period_s)
+                   + holds * row_charge(states, "hold", wake_cycles, active_s, period_s))
+        duration += (1 + holds) * period_s
+    return charge / duration
 
 
 def error_pct(model, transistors):
@@ -282,18 +328,19 @@ def hold_error(drift, gain, age_s):
     return pgh, gain * pgh
 
 
-def frames(model, data, temp, wake_cycles, active_s, period_s, count, seed):
-    """Duty-cycled rows of dice drawn from the mismatch sigmas, each released at a random clock phase."""
+def frames(model, data, temp, wake_cycles, active_s, period_s, count, seed, kind="plain"):
+    """Duty-cycled rows of one kind, of dice drawn from the mismatch sigmas, each released at a
+    random clock phase. The same seed gives every kind the same dice."""
     boost_time(wake_cycles)
     generator = np.random.default_rng(seed)
     errors = draw(sigmas(data["matched"]), count, generator)
     core_final = vref(model, temp, errors["core_offset_v"], errors["ratio"], errors["copy"], errors["diode_v"])
     nominal = float(vref(model, temp))
-    wake = Wake(data)
+    wake = Wake(data, kind)
     core_final = core_final * wake.core_final / nominal  # the release bench's final level, moved by each draw
     phase = generator.uniform(0.0, CLOCK_S, count)
-    boost_at = phase + (1 + wake_cycles) * CLOCK_S
-    ready_at = boost_at + SETTLE_CYCLES * CLOCK_S
+    boost_at = benches.edge_time(2 + wake_cycles, phase)
+    ready_at = ready_delay(data, kind, wake_cycles, phase)
     if np.any(ready_at >= active_s):
         raise ValueError("READY comes after the end of the active time")
     final, ready_error, settle = wake.response(core_final, errors["follower_offset_v"], boost_at, ready_at, active_s)
@@ -303,7 +350,6 @@ def frames(model, data, temp, wake_cycles, active_s, period_s, count, seed):
         "ready_err_max_mv": 1000 * float(ready_error.max()),
         "ready_err_mean_mv": 1000 * float(ready_error.mean()),
         "settle_max_us": 1e6 * float(settle.max()),
-        "idd_mean_ua": 1e6 * mean_current(data, False, 0, wake_cycles, active_s, period_s),
     }
 
 
@@ -316,14 +362,29 @@ DECAY_FIT_S = (0.8e-6, 3.8e-6)  # after BOOST falls, once the sink has taken ove
 
 
 def release_figures(data):
-    """The first row's VREF for the wake, the power-down current, and each row kind's settled
-    current, boost current, boost decay and start charge, read from the release bench."""
+    """The wakes of the first plain row and the boosted warm refresh row, the power-down current, and
+    each row kind's settled current, boost current, boost decay and start charge, read from the
+    release bench."""
     time, core, supply = (np.asarray(data[key]) for key in ("rows_t", "rows_vref", "rows_supply"))
     rows = {row["name"]: row for row in data["rows"]}
     for name, kind, boosted in benches.RELEASE_ROWS:
         row = rows.get(name)
         if row is None or row["kind"] != kind or (row["boost"] > row["release"]) != boosted:
             raise ValueError(f"the release bench has no {kind} row {name} with BOOST {'high' if boosted else 'low'}")
+
+    # PINS OF EACH ROW
+    for row in data["rows"]:
+        core_level, sample_level = benches.ROW_PINS[row["kind"]]
+        probes = [(row["release"] + GUARD_S, sample_level), (row["down"] - GUARD_S, sample_level)]
+        if row["window"]:
+            probes.append((sum(row["window"]) / 2, 1))
+        for moment, sampled in probes:
+            expected = (core_level, sampled)
+            shown = [float(np.interp(moment, time, data[f"rows_{pin}"])) for pin in ("core", "sample")]
+            if any(abs(level - want) > 0.1 for level, want in zip(shown, expected)):
+                raise ValueError(f"the release bench's row {row['name']} has CORE at {shown[0]:.2f} and SAMPLE at "
+                                 f"{shown[1]:.2f} of the supply {1e6 * (moment - row['release']):.3f} us after release, "
+                                 f"which is no {row['kind']} row")
 
     def span(start, stop):
         keep = (time >= start) & (time <= stop)
@@ -348,20 +409,18 @@ def release_figures(data):
                  + charge(row["down"], row["end"], supply - found["supply_pd_a"]))
         return extra - boost * (boost_s + decay * -math.expm1(-(active - boost_s) / decay))
 
-    first = rows["first"]
-    keep = time <= first["down"]
-    found = {
-        "release_t": time[keep],
-        "release_vref": core[keep],
-        "release_at_s": first["release"],
-        "boost_at_s": first["boost"],
-        "release_vref_final": mean(first["down"] - 0.5e-6, first["down"] - GUARD_S, core),
-        "supply_pd_a": mean(time[-1] - SETTLED_S, time[-1], supply),
-    }
-    if found["boost_at_s"] + DECAY_FIT_S[1] > first["down"]:
-        raise ValueError("the first row powers down before the boost current has decayed")
+    def trace(row):
+        keep = span(row["release"], row["down"])
+        return {"time_s": time[keep] - row["release"], "vref_v": core[keep], "boost_s": row["boost"] - row["release"],
+                "final_v": mean(row["down"] - 0.5e-6, row["down"] - GUARD_S, core)}
 
-    for kind in ("plain", "hold"):
+    found = {"supply_pd_a": mean(time[-1] - SETTLED_S, time[-1], supply)}
+    for name in ("first", "warm"):
+        if rows[name]["boost"] + DECAY_FIT_S[1] > rows[name]["down"]:
+            raise ValueError(f"the {name} row powers down before the boost current has decayed")
+    found["wake_plain"], found["wake_warm"] = trace(rows["first"]), trace(rows["warm"])
+
+    for kind in ("plain", "hold", "warm"):
         settled_row, row = rows[f"{kind}_settled"], rows[kind]
         settled = mean(settled_row["down"] - SETTLED_S, settled_row["down"] - GUARD_S, supply)
         excess = supply - settled
@@ -379,10 +438,12 @@ def release_figures(data):
         found.update({f"idd_{kind}_a": settled, f"boost_{kind}_a": boost, f"decay_{kind}_s": decay})
         found[f"start_{kind}_c"] = start_charge(row, kind)
 
-    # The first row starts from PGH as the initial solve left it, as the first row after a reset
-    # does, rather than from a held sample.
-    found["start_first_c"] = start_charge(first, "plain")
-    found["boost_decay_s"] = found["decay_plain_s"]
+    # A cold row drives CORE and SAMPLE as a plain row does until its window closes, so it takes the
+    # plain row's figures. After a reset it starts from PGH as the initial solve left it, as the
+    # first row does.
+    for key in ("idd_{}_a", "boost_{}_a", "decay_{}_s", "start_{}_c"):
+        found[key.format("cold")] = found[key.format("plain")]
+    found["start_first_c"] = start_charge(rows["first"], "plain")
     return found
 
 
@@ -393,6 +454,7 @@ def parse_arguments(argv):
     parser.add_argument("--period-us", type=float, default=20.0, help="row period")
     parser.add_argument("--active-us", type=float, default=8.0, help="time from release to power-down")
     parser.add_argument("--wake-cycles", type=int, default=40)
+    parser.add_argument("--warm-wake-cycles", type=int, default=12, help="wake_cycles of the warm refresh rows")
     parser.add_argument("--frames", type=int, default=4000)
     parser.add_argument("--folder", help="run folder, by default $SIGNOFF_DIR")
     return parser.parse_args(argv)
@@ -421,6 +483,8 @@ def main(argv=None):
 
     wake_cycles, active_s, period_s = arguments.wake_cycles, 1e-6 * arguments.active_us, 1e-6 * arguments.period_us
     run = frames(model, data, temp, wake_cycles, active_s, period_s, arguments.frames, seed)
+    warm = frames(model, data, temp, arguments.warm_wake_cycles, active_s, period_s, arguments.frames, seed,
+                  kind="warm")
 
     # SUPPLY CURRENT AGAINST REFRESH_ROWS
     with open(folder / "idd_refresh.csv", "w", newline="") as handle:
@@ -430,7 +494,7 @@ def main(argv=None):
             currents = [1e6 * mean_current(data, retain, rows, wake_cycles, active_s, period_s) for retain in (False, True)]
             writer.writerow([rows] + [f"{value:.4f}" for value in currents])
     retention = {
-        "model": mean_current(after_reset(data), True, *SEQUENCER_PATTERN),
+        "model": mean_current(data, True, *SEQUENCER_PATTERN),
         "transistors": data["sequencer_idd_a"],
     }
 
@@ -453,15 +517,20 @@ def main(argv=None):
     print(f"curve_drift_mv = {1000 * (predicted.max() - predicted.min()):.4f}")
     for name, value in run.items():
         print(f"{name} = {value:.4f}")
+    print(f"idd_mean_ua = {1e6 * mean_current(data, False, 0, wake_cycles, active_s, period_s):.4f}")
+    for name in ("ready_err_max_mv", "ready_err_mean_mv", "settle_max_us"):
+        print(f"warm_{name} = {warm[name]:.4f}")
     # An estimate from .noise of the settled macro, 1 kHz to 10 MHz. The run is clocked, which .noise can't see.
     print(f"vbuf_noise_uv = {data['vbuf_noise_uv']:.2f}")
 
     print(f"idd_plain_ua = {1e6 * data['idd_plain_a']:.4f}")
     print(f"idd_hold_ua = {1e6 * data['idd_hold_a']:.4f}")
+    print(f"idd_warm_ua = {1e6 * data['idd_warm_a']:.4f}")
     print(f"idd_pd_na = {1e9 * data['supply_pd_a']:.4f}")
-    for kind in ("plain", "hold"):
+    for kind in ("plain", "hold", "warm", "cold"):
         print(f"wake_charge_{kind}_pc = {1e12 * wake_charge(data, kind, wake_cycles, active_s):.4f}")
     print(f"idd_mean_retention_ua = {1e6 * mean_current(data, True, RETENTION_ROWS, wake_cycles, active_s, period_s):.4f}")
+    print(f"idd_mean_retention_rows0_ua = {1e6 * mean_current(data, True, 0, wake_cycles, active_s, period_s):.4f}")
     print(f"retention_idd_model_ua = {1e6 * retention['model']:.4f}")
     print(f"retention_idd_transistors_ua = {1e6 * retention['transistors']:.4f}")
     print(f"retention_current_err_pct = {error_pct(retention['model'], retention['transistors']):.4f}")

@@ -54,7 +54,7 @@ xpld2 n2 n1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 
 * on the tail and runs far denser than the cascodes, which leaves the pair 0.25 to 0.3 V of VDS.
 xncas1 n1 vcasc n1c VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xncas2 n2 vcasc n2c VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpcas vcasc PG VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; quarter unit, 0.25 uA
+xpcas vcasc PG VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; quarter width, 0.44 uA at typ, as a narrow pfet has the lower threshold
 xncasd vcasc vcasc tail VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * SECOND STAGE

@@ -127,6 +127,42 @@ class Readers(unittest.TestCase):
                 plots.hold_trace(path)
 
 
+    def warm(self, kinds=("cold", "hold", "warm")):
+        """Rows of warm.dat at 1.8 V, one of each kind given, 2 us long and 1 us apart from 1 us, with
+        READY rising 1 us after each release and SAMPLE high from 1.2 to 1.6 us in a warm row."""
+        levels = {"cold": (1.8, 1.8), "hold": (0.0, 0.0), "warm": (1.8, 0.0)}
+        lines = []
+        for step in range(101):
+            time = step * 0.1e-6
+            row, since = (step - 10) // 30, (step - 10) % 30  # in steps of 0.1 us
+            awake = step >= 10 and row < len(kinds) and since < 20
+            core, sample = levels[kinds[min(max(row, 0), len(kinds) - 1)]]
+            if awake and kinds[row] == "warm" and 12 <= since < 16:
+                sample = 1.8
+            ready = 1.8 if awake and since >= 10 else 0.0
+            values = (0.0 if awake else 1.8, core, sample, ready, 0.734 if awake else 0.0, 0.7, 0.7)
+            lines.append(" ".join(f"{time:.4e} {value:.4e}" for value in values))
+        path = self.path.with_name("warm.dat")
+        path.write_text("\n".join(lines) + "\n")
+        return path
+
+    def test_warm_traces(self):
+        traces = plots.warm_traces(self.warm())
+        self.assertEqual(sorted(traces), ["cold", "warm"])
+        for trace in traces.values():
+            self.assertAlmostEqual(trace["ready_at"], 1e-6)
+            self.assertAlmostEqual(trace["time"][0], -0.25e-6)
+        self.assertEqual(min(traces["warm"]["core"][3:]), 1.8)
+        self.assertEqual(max(traces["warm"]["sample"]), 1.8)
+        self.assertEqual(min(traces["cold"]["sample"]), 1.8)
+
+    def test_warm_traces_without_both_kinds_fail(self):
+        for kinds in (("cold", "hold", "hold"), ("hold", "warm")):
+            with self.subTest(kinds), self.assertRaises(plots.DataError):
+                plots.warm_traces(self.warm(kinds))
+        with self.assertRaises(plots.DataError):
+            plots.warm_traces(self.path.with_name("missing.dat"))
+
 class Measures(unittest.TestCase):
 
     def test_unity_crossing_in_log_frequency(self):
