@@ -2,7 +2,7 @@ ROVAL retention mode: power-downs inside a cold row's window and a warm row's sa
 .include benches/sequencer.inc
 .include spice/roval.spice
 .include benches/conducting.inc
-.param wake_cycles=12
+.param wake_cycles=7
 .param refresh_rows=1
 
 * ROWS

@@ -2,7 +2,7 @@ ROVAL retention mode: a cold row, hold rows and a warm refresh row, with the clo
 .include benches/sequencer.inc
 .include spice/roval.spice
 .include benches/conducting.inc
-.param wake_cycles=12
+.param wake_cycles=7
 .param refresh_rows=1
 
 * GMIN

@@ -1,7 +1,7 @@
 ROVAL retention mode: a hold row and a warm refresh row after a cold row, with the sequencer acting
 .include benches/sequencer.inc
 .include spice/roval.spice
-.param wake_cycles=12
+.param wake_cycles=7
 .param refresh_rows=1
 
 * ROWS

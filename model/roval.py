@@ -20,7 +20,7 @@ PNP_COUNT = 8
 
 # The pattern of model/benches/sequencer.sp, as refresh_rows, wake_cycles, active and period.
 # Its figure is the warm refresh row and the hold row after it, as in steady operation.
-SEQUENCER_PATTERN = (1, 12, 6e-6, 7e-6)
+SEQUENCER_PATTERN = (1, 7, 6e-6, 7e-6)
 
 
 # INTERPOLATION
@@ -454,7 +454,7 @@ def parse_arguments(argv):
     parser.add_argument("--period-us", type=float, default=20.0, help="row period")
     parser.add_argument("--active-us", type=float, default=8.0, help="time from release to power-down")
     parser.add_argument("--wake-cycles", type=int, default=40)
-    parser.add_argument("--warm-wake-cycles", type=int, default=12, help="wake_cycles of the warm refresh rows")
+    parser.add_argument("--warm-wake-cycles", type=int, default=7, help="wake_cycles of the warm refresh rows")
     parser.add_argument("--frames", type=int, default=4000)
     parser.add_argument("--folder", help="run folder, by default $SIGNOFF_DIR")
     return parser.parse_args(argv)

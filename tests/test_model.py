@@ -318,11 +318,11 @@ class SupplyCurrent(unittest.TestCase):
         self.assertAlmostEqual(ratio(True, 1, both / (4 * period), period), 1, places=12)
 
     def test_sequencer_pattern(self):
-        # the sequencer bench's period, a warm refresh row at wake_cycles = 12 and one hold row
+        # the sequencer bench's period, a warm refresh row at wake_cycles = 7 and one hold row
         found = states()
-        expected = (roval.row_charge(found, "warm", 12, 6e-6, 7e-6) + roval.row_charge(found, "hold", 12, 6e-6, 7e-6)) / 14e-6
+        expected = (roval.row_charge(found, "warm", 7, 6e-6, 7e-6) + roval.row_charge(found, "hold", 7, 6e-6, 7e-6)) / 14e-6
         self.assertAlmostEqual(roval.mean_current(found, True, *roval.SEQUENCER_PATTERN) / expected, 1, places=12)
-        self.assertEqual(roval.SEQUENCER_PATTERN, (1, 12, 6e-6, 7e-6))
+        self.assertEqual(roval.SEQUENCER_PATTERN, (1, 7, 6e-6, 7e-6))
 
     def test_row_that_never_completes_a_sample_fails(self):
         found = states()

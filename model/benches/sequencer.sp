@@ -3,7 +3,7 @@ ROVAL model: a warm refresh period of retention mode with the sequencer acting
 .include $SIGNOFF_NETLIST
 .include $HARNESS
 .options reltol=1e-4
-.param wake_cycles=12
+.param wake_cycles=7
 .param refresh_rows=1
 
 .include $ROOT/benches/retention_rows.inc
