@@ -209,7 +209,7 @@ def gather(run):
 def supply_curves(folder):
     """Mean supply current against row period at every corner, from the model's plain-mode equation."""
     defaults = roval.parse_arguments([])
-    keys = ("idd_plain_a", "boost_plain_a", "decay_plain_s", "start_plain_c", "supply_pd_a")
+    keys = ("idd_plain_a", "boost_plain_a", "decay_plain_s", "start_plain_c", "supply_pd_a", "boost_bench_s")
     periods_us = [10 * 20 ** (index / 99) for index in range(100)]
     curves = {"active_us": defaults.active_us, "wake_cycles": defaults.wake_cycles, "period_us": periods_us}
     for corner in CORNERS:
@@ -432,7 +432,7 @@ def plot_warm(pyplot, traces):
     analog.set_xlabel("Time from release (us)")
     analog.set_ylabel("VBUF (mV)")
     analog.grid(alpha=0.3)
-    analog.legend(fontsize="small", loc="lower right")
+    analog.legend(fontsize="small", loc="upper right")
     return figure
 
 

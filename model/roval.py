@@ -260,13 +260,29 @@ def refresh_periods(states, refresh_rows, period_s, opening="warm"):
 
 def wake_charge(states, kind, wake_cycles, active_s):
     """Charge that a wake adds to a row over its settled current: the start, the boost for
-    wake_cycles cycles, its fade until power-down, and the parking after it."""
+    wake_cycles cycles, its fade until power-down, and the parking after it.
+
+    Where BOOST falls before it does in the release bench, the start may not be over. The excess
+    current then follows the bench's boosted row until BOOST falls and fades from the level that it
+    had there, and the start's charge inside the bench's boost is taken out of the start charge.
+    """
     boost_s = boost_time(wake_cycles)
     if active_s < boost_s:
         raise ValueError("the row powers down before BOOST falls")
     decay = states[f"decay_{kind}_s"]
     fade = decay * -math.expm1(-(active_s - boost_s) / decay)
-    return states[f"start_{kind}_c"] + states[f"boost_{kind}_a"] * (boost_s + fade)
+    start, boost = states[f"start_{kind}_c"], states[f"boost_{kind}_a"]
+    if boost_s >= states["boost_bench_s"]:
+        return start + boost * (boost_s + fade)
+
+    if f"excess_{kind}" not in states:
+        raise ValueError(f"BOOST falls before the release bench's, and the {kind} row's excess current is not known")
+    time, excess = (np.asarray(states[f"excess_{kind}"][key]) for key in ("time_s", "excess_a"))
+    level = float(np.interp(boost_s, time, excess))
+    inside = time < boost_s
+    before = float(np.trapezoid(np.append(excess[inside], level), np.append(time[inside], boost_s)))
+    start_inside = float(np.trapezoid(excess - boost, time))
+    return start - start_inside + before + level * fade
 
 
 def row_charge(states, kind, wake_cycles, active_s, period_s):
@@ -437,11 +453,14 @@ def release_figures(data):
 
         found.update({f"idd_{kind}_a": settled, f"boost_{kind}_a": boost, f"decay_{kind}_s": decay})
         found[f"start_{kind}_c"] = start_charge(row, kind)
+        boosted = span(row["release"], row["boost"])
+        found[f"excess_{kind}"] = {"time_s": time[boosted] - row["release"], "excess_a": excess[boosted]}
+        found["boost_bench_s"] = benches.RELEASE_BOOST_S
 
     # A cold row drives CORE and SAMPLE as a plain row does until its window closes, so it takes the
     # plain row's figures. After a reset it starts from PGH as the initial solve left it, as the
     # first row does.
-    for key in ("idd_{}_a", "boost_{}_a", "decay_{}_s", "start_{}_c"):
+    for key in ("idd_{}_a", "boost_{}_a", "decay_{}_s", "start_{}_c", "excess_{}"):
         found[key.format("cold")] = found[key.format("plain")]
     found["start_first_c"] = start_charge(rows["first"], "plain")
     return found

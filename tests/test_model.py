@@ -205,8 +205,17 @@ def states():
         "idd_hold_a": 10e-6, "boost_hold_a": 25e-6, "decay_hold_s": 2e-6, "start_hold_c": 4e-12,
         "idd_warm_a": 29e-6, "boost_warm_a": 22e-6, "decay_warm_s": 1.5e-6, "start_warm_c": 6e-12,
         "idd_cold_a": 31e-6, "boost_cold_a": 21e-6, "decay_cold_s": 1.1e-6, "start_cold_c": 11e-12,
-        "start_first_c": 7e-12, "supply_pd_a": 1e-9, **TIMING,
+        "start_first_c": 7e-12, "supply_pd_a": 1e-9, "boost_bench_s": 41.5 * 50e-9, **TIMING,
+        **{f"excess_{kind}": start_bump(boost) for kind, boost in
+           (("plain", 20e-6), ("hold", 25e-6), ("warm", 22e-6), ("cold", 21e-6))},
     }
+
+
+def start_bump(boost, extra=30e-6, length=0.30125e-6):
+    """A boosted row's excess current: the boost with extra on top for the first length of the row.
+    The length ends halfway between two points of the trace, so the trace holds exactly its charge."""
+    time = np.linspace(0.0, 41.5 * 50e-9, 831)
+    return {"time_s": time, "excess_a": boost + np.where(time < length, extra, 0.0)}
 
 
 def wake_expected(start, boost, decay, active):
@@ -277,6 +286,32 @@ class Sequencer(unittest.TestCase):
 
 
 class SupplyCurrent(unittest.TestCase):
+
+    def test_early_boost_fall_fades_from_the_level_it_had(self):
+        found = states()
+        # wake_cycles = 2 puts BOOST's fall 0.175 us after release, inside the 0.3 us start
+        boost_s, active = 0.175e-6, 8e-6
+        fade = 2e-6 * (1 - math.exp(-(active - boost_s) / 2e-6))
+        start_inside = 30e-6 * 0.30125e-6
+        expected = 4e-12 - start_inside + 55e-6 * boost_s + 55e-6 * fade
+        self.assertAlmostEqual(roval.wake_charge(found, "hold", 2, active) / expected, 1, places=9)
+
+    def test_early_and_late_boost_fall_meet(self):
+        found = states()
+        for kind in ("plain", "hold", "warm", "cold"):
+            found[f"excess_{kind}"] = start_bump(found[f"boost_{kind}_a"], extra=0.0)
+        # with no start bump, the early fall gives the late formula's charge
+        for kind in ("plain", "hold", "warm"):
+            late = found[f"start_{kind}_c"] + found[f"boost_{kind}_a"] * (roval.boost_time(30) + found[f"decay_{kind}_s"]
+                                                                          * -math.expm1(-(8e-6 - roval.boost_time(30)) / found[f"decay_{kind}_s"]))
+            self.assertAlmostEqual(roval.wake_charge(found, kind, 30, 8e-6) / late, 1, places=9)
+
+    def test_early_boost_fall_without_the_trace_fails(self):
+        found = states()
+        del found["excess_warm"]
+        self.assertGreater(roval.wake_charge(found, "warm", 40, 8e-6), 0)
+        with self.assertRaises(ValueError):
+            roval.wake_charge(found, "warm", 7, 8e-6)
 
     def test_wake_charge_of_each_kind(self):
         found = states()
