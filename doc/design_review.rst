@@ -3,7 +3,7 @@ Design review
 
 ROVAL was reviewed twice, once as a plan and once as a first cut built in transistors. Each finding is a case that fails the design as it then stood, with its fix and the run that covers it. No limit was eased for any of them.
 
-The figures come from these runs, made on 2026-12-25 up to run U and on 2026-12-26 from run V. Runs A to D were made before both op-amp pairs got their cascodes (see the design notes), E to J on the design before the retention mode, K to P on the design with it, Q to U on the design with every leaf drawn, and V and W on the drawn macro. Where a figure of run A is quoted, run E gives the current one in the datasheet.
+The figures come from these runs, made on 2026-12-25 up to run U and on 2026-12-26 from run V. Runs A to D were made before both op-amp pairs got their cascodes (see the design notes), E to J on the design before the retention mode, K to P on the design with it, Q to U on the design with every leaf drawn, V and W on the drawn macro, and X to Z on the macro with the fast wake. Where a figure of run A is quoted, run E gives the current one in the datasheet.
 
 .. list-table::
    :header-rows: 1
@@ -81,6 +81,15 @@ The figures come from these runs, made on 2026-12-25 up to run U and on 2026-12-
    * - W
      - ``make wake-cycles WAKE_COARSE=16,20,24,28,40 WAKE_JOBS=8``, which wrote ``doc/wake_cycles.rst``, the macro drawn and extracted whole
      - clean clone of 808bf13
+   * - X
+     - ``signoff sim signoff/roval.toml warm --corner slow --samples 30 -j 6``, which sized the warm refresh row's start window
+     - working tree with the sources of 0112f0c
+   * - Y
+     - ``make -j2 wake-cycles WAKE_JOBS=4 WAKE_COARSE_plain=16,20,22,24,28,40 WAKE_COARSE_warm=4,8,12,16``, which wrote ``doc/wake_cycles.rst`` and ``doc/wake_cycles_warm.rst``, 19 min 44 s
+     - clean clone of 0112f0c
+   * - Z
+     - ``.ci/run`` with an empty HOME, whose eight sign-off runs gave SIGNOFF PASS with the fast wake built, 16 min 51 s on 8 cores
+     - clean clone of d162db8
 
 Review of the plan
 ------------------
@@ -359,18 +368,18 @@ Held after every leaf landed drawn and extracted, by one reviewer reading the sp
    * - T1
      - A cold row raised READY only after the 60-cycle window. With rows of 3 us every row after reset stays cold and READY never rises, and with rows of 4 us a warm refresh that closes 5.1 us after release is always cut, so most rows run the core.
      - serious
-     - The hold becomes valid once the switch has been closed for a set number of cycles in a row that runs the core, whatever PD does later, and a cold row raises READY as a plain row does.
-     - not built: the fast wake is open in ``signoff/pending``
+     - The hold becomes valid once a sample is complete, whatever PD does later: 20 cycles of the switch closed after a 24-cycle start window in a warm refresh row, or a cold row's 30 cycles of settling and 20 more. A cold row raises READY as a plain row does, but never before edge 34, so every row long enough for READY gets it. The datasheet gives each row kind's least PD-low time. Rows shorter than 2.6 us still never complete a cold row's sample and run the core in every row, as the datasheet says.
+     - The sequencer's bench with rows of 2.5 and 3 us in both modes, each long enough for READY and each given it (1292 rows), and with PD at each edge of a warm row's start and sample windows and of a cold row's window. The abort bench (hold_abort, hold_abort_refresh) in run Z.
    * - T2
      - A warm plain row needs SAMPLE to fall in power-down and the age to count through it. With the clock stopped through a long blanking, the next row starts on a drooped hold, or with SAMPLE high and READY early while VBUF is far off.
      - serious
      - The fast wake applies to the retention mode, which already needs the clock through power-down. Plain mode stays as it is.
-     - not built: the fast wake is open in ``signoff/pending``
+     - The sequencer's bench with the clock stopped through power-downs of 30 us and 2 ms in each mode (32 rows), in run Z.
    * - T3
      - Every bench runs ``wake_cycles = 40``, so READY comes after SAMPLE rises and no row sees the closing step after READY.
      - moderate
-     - The retention mode's benches run at the least honest ``wake_cycles`` of a warm row.
-     - not built: the fast wake is open in ``signoff/pending``
+     - The retention mode's benches run at the least honest ``wake_cycles`` of a warm row as well as at 40, so READY comes before SAMPLE rises, and the warm bench prints the closing step as a figure of its own, read against a second copy of the macro whose switch stays open.
+     - hold_err, hold_abort and warm_ready at ``wake_cycles = 7``, and warm_step, in run Z.
    * - T4
      - Magic's ``lef write -hide`` obstructs only the layers drawn in the cell, and signoff's lef check judges only drawn metal, so both pass a LEF that lets the SoC route met5 over CH. Three 1.8 V edges on 3 fF over CH's top plate add 4.8 mV to the hold error at fast.
      - moderate
@@ -379,8 +388,8 @@ Held after every leaf landed drawn and extracted, by one reviewer reading the sp
    * - T5
      - The plan expected a warm READY of about 0.9 us, but the hold row's wake at slow is already 0.888 us with BOOST on for 40 cycles.
      - moderate
-     - The warm least ``wake_cycles`` is budgeted at 12 until ``make wake-cycles`` measures the extracted macro.
-     - not built: the fast wake is open in ``signoff/pending``
+     - ``make wake-cycles`` measures the least honest ``wake_cycles`` of warm rows on the extracted macro, over the corners and 30 mismatch samples.
+     - ``make wake-cycles`` for warm rows, which found 7 (run Y).
 
 Review of the leaves' landing
 -----------------------------

@@ -228,3 +228,17 @@ These were met while the top level was drawn.
 - Magic's deck locks its metal5 obstruction type. `rect obsm5` painted nothing, and the LEF had no metal5 obstruction, until the script ran `tech unlock obsm5`. The LEF test now fails on a LEF without it.
 - Magic's `lef write -hide` writes each supply pin as the piece of the ring side between two via arrays, not the whole ring. The pins still lie on their nets' metal, and the rest of the ring is under the obstruction.
 - The extracted macro is flat, so a leaf's inner net x1/n is x1_n in it. signoff renames such probes in plain decks, but the model's decks are composed by its own code, so the model now inlines the bench files it includes and renames the probes the same way when the macro is extracted.
+
+Fast wake
+---------
+
+These were met while the retention mode's refresh rows were made to start warm from the held PGH.
+
+- A warm refresh row with the old start-up, whose inverter sensed VREF, left the core in its zero-current state. VREF comes up from PGH through the output branch before the core conducts, so the kick let go at once. In the model's release bench at typ the supply drew 16 uA half a microsecond after release in place of 28 uA, and when SAMPLE rose the parked PG dragged PGH, VREF fell from 734 mV to about 600 mV and the row settled at 579 mV. The start-up now senses the core's own current through a pfet copy on PG, and the same row settles in 0.81 us.
+- The start-up's first sense copy was a quarter-width unit (1/4), which carries 0.44 uA at the core's 1 uA rather than 0.25 uA, because a narrow pfet has the lower threshold. The start-up drew 0.6 to 0.85 uA and let go at 4 to 21% of the core's current. The copy is now 1/8 (0.21 uA), and the pull-down is drawn as four 1/1 units against a 1/1 diode, so the kick lets go at 12 to 42% of the core's current and the start-up draws 0.36 to 0.63 uA. The core's own cascode bias copy (xpcas, also 1/4) carries 0.44 uA for the same reason, and its comment now says so.
+- The start-up's own bench first read the release from a ramped transient. With the core's stand-in sink near zero, the kick and its sense relax in bursts, so the release point moved by about 10% of the ramp. The release is now read from a DC sweep of the sink, and the transient gives only the first pull from VDD.
+- The first sequencer cleared the valid flag of a cold row that started with SAMPLE high on edge 2. A PD between edges 1 and 2 therefore left the hold valid, and the next row started warm on a PGH that the just-released core had dragged. The flag is now cleared on the first edge that sees PD low while the synchroniser holds. Twelve deliberate mutations of the RTL were run against the bench, and two of them (warm rows counted as hold rows, and the age not restarted at a warm close) passed its first version. Two cases now catch them: a warm row cut after ``refresh_rows`` is raised by one, and a warm row that ends 10 edges short of the age limit counted from its own close.
+- With a start window of 20 cycles, SAMPLE rose only 45 ns after the core's PG had settled within 1 mV at the slow corner. PG overshoots its final value by a few millivolts after the start and decays with a time constant of about 0.2 us, so it settles within 1 mV about 1.0 us after release at every corner. The start window is now 24 cycles. Over the 30 mismatch samples at the slow corner SAMPLE rises 209 to 536 ns after PG has settled (run X of the design review).
+- The warm bench first took the closing step as VBUF's change from just before SAMPLE rose to the end of the row. That read 1.57 mV at fast, nearly all of it the boost's fade, while PGH moved by less than 0.04 mV when the switch closed. The bench now carries a second copy of the macro whose SAMPLE stays low in that row, and the step is the change of VBUF against it, 0.06 mV at fast.
+- With the warm refresh rows after the hold rows in the model's release bench, the power-down current at its end read 2.50 nA in place of 0.99 nA, because the core's parking current was still decaying 6 us after power-down. The warm rows now come before the hold rows, so the bench ends on a hold row as before.
+- The first ``.ci/run`` with the retention benches at ``wake_cycles = 7`` (clean clone of 3193e21) failed model_retention_current with 10.4 to 17.1% at the three corners, where it had been under 1% at 12. The model took each row's start charge as fixed and added the boost current for ``wake_cycles`` cycles and its fade, which holds while BOOST falls after the start is over. At 7, BOOST falls 0.45 us after release, while VBUF is still slewing, and the excess current then fades from about 54 uA at typ rather than from the boost's settled 27 uA. The model predicted 26.1 uA over the refresh period against the transistors' 30.4 uA. Where BOOST falls before it does in the release bench, the model now follows the bench's boosted row until BOOST falls and fades from the level that the current had there.
