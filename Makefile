@@ -85,9 +85,7 @@ crossing-%:
 # The script chooses each run from the figures so far and stops once the boundary is one value wide.
 wake-cycles: wake-cycles-plain wake-cycles-warm
 
-wake-cycles-plain: WAKE_BENCH = frame
 wake-cycles-plain: WAKE_NOTE = doc/wake_cycles.rst
-wake-cycles-warm: WAKE_BENCH = warm
 wake-cycles-warm: WAKE_NOTE = doc/wake_cycles_warm.rst
 
 wake-cycles-%: check-pdk rtl layout
@@ -96,9 +94,9 @@ wake-cycles-%: check-pdk rtl layout
 	@while :; do \
 	  step=$$(python3 sweeps/wake_cycles.py --kind $* next $(WAKE_RUNS)/$* --coarse $(WAKE_COARSE_$*)) || exit 1; \
 	  test -n "$$step" || break; \
-	  set -- $$step; name=$$1; shift; \
-	  echo "wake-cycles $* $$name: $(SIGNOFF) sim $(CONFIG) $(WAKE_BENCH) $$*"; \
-	  $(SIGNOFF) sim $(CONFIG) $(WAKE_BENCH) $$* -j $(WAKE_JOBS) --out $(WAKE_RUNS)/$*/$$name > $(WAKE_RUNS)/$*/$$name.log 2>&1; \
+	  set -- $$step; name=$$1; bench=$$2; shift 2; \
+	  echo "wake-cycles $* $$name: $(SIGNOFF) sim $(CONFIG) $$bench $$*"; \
+	  $(SIGNOFF) sim $(CONFIG) $$bench $$* -j $(WAKE_JOBS) --out $(WAKE_RUNS)/$*/$$name > $(WAKE_RUNS)/$*/$$name.log 2>&1; \
 	  echo $$? > $(WAKE_RUNS)/$*/$$name.status; \
 	  grep -E '^row [a-z_]*ready[a-z_]*,' $(WAKE_RUNS)/$*/$$name.log || true; \
 	done

@@ -229,11 +229,19 @@ def hold_trace(path):
     ready_at = next((value for value in crossings(time, ready, VDD / 2, True) if release < value < down), None)
     if ready_at is None:
         raise DataError(f"{path}: READY never rises in the hold row")
-    keep = [index for index, moment in enumerate(time) if release - 0.5e-6 <= moment <= down + 0.5e-6]
-    trace = {"release": release, "ready_at": ready_at, "time": [time[index] - release for index in keep]}
-    for name, values in (("pd", pd), ("core", core), ("sample", sample), ("ready", ready), ("vbuf", vbuf)):
+    series = {"pd": pd, "core": core, "sample": sample, "ready": ready, "vbuf": vbuf,
+              "supply": [-value for value in supply]}  # i(vdd) flows into the source
+    trace = clip(time, series, release, release - 0.5e-6, down + 0.5e-6)
+    trace.update(release=release, ready_at=ready_at)
+    return trace
+
+
+def clip(time, series, release, start, stop):
+    """The named series from start to stop, on a time axis from the release."""
+    keep = [index for index, moment in enumerate(time) if start <= moment <= stop]
+    trace = {"time": [time[index] - release for index in keep]}
+    for name, values in series.items():
         trace[name] = [values[index] for index in keep]
-    trace["supply"] = [-supply[index] for index in keep]  # i(vdd) flows into the source
     return trace
 
 
@@ -262,11 +270,9 @@ def warm_traces(path):
         ready_at = next((value for value in rises if release < value < down), None)
         if ready_at is None:
             raise DataError(f"{path}: READY never rises in the {kind} row")
-        keep = [index for index, moment in enumerate(time) if release - 0.3e-6 <= moment <= down]
-        trace = {"ready_at": ready_at - release, "time": [time[index] - release for index in keep]}
-        for name, values in (("pd", pd), ("core", core), ("sample", sample), ("ready", ready), ("vbuf", vbuf)):
-            trace[name] = [values[index] for index in keep]
-        traces[kind] = trace
+        series = {"pd": pd, "core": core, "sample": sample, "ready": ready, "vbuf": vbuf}
+        traces[kind] = clip(time, series, release, release - 0.3e-6, down)
+        traces[kind]["ready_at"] = ready_at - release
     missing = [kind for kind in ("cold", "warm") if kind not in traces]
     if missing:
         raise DataError(f"{path}: no whole {' or '.join(missing)} row")

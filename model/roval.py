@@ -430,7 +430,7 @@ def release_figures(data):
         return {"time_s": time[keep] - row["release"], "vref_v": core[keep], "boost_s": row["boost"] - row["release"],
                 "final_v": mean(row["down"] - 0.5e-6, row["down"] - GUARD_S, core)}
 
-    found = {"supply_pd_a": mean(time[-1] - SETTLED_S, time[-1], supply)}
+    found = {"supply_pd_a": mean(time[-1] - SETTLED_S, time[-1], supply), "boost_bench_s": benches.RELEASE_BOOST_S}
     for name in ("first", "warm"):
         if rows[name]["boost"] + DECAY_FIT_S[1] > rows[name]["down"]:
             raise ValueError(f"the {name} row powers down before the boost current has decayed")
@@ -455,7 +455,6 @@ def release_figures(data):
         found[f"start_{kind}_c"] = start_charge(row, kind)
         boosted = span(row["release"], row["boost"])
         found[f"excess_{kind}"] = {"time_s": time[boosted] - row["release"], "excess_a": excess[boosted]}
-        found["boost_bench_s"] = benches.RELEASE_BOOST_S
 
     # A cold row drives CORE and SAMPLE as a plain row does until its window closes, so it takes the
     # plain row's figures. After a reset it starts from PGH as the initial solve left it, as the

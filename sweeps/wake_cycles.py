@@ -273,7 +273,7 @@ def main():
     parser.add_argument("--config", type=pathlib.Path, default=pathlib.Path("signoff/roval.toml"))
     parser.add_argument("--kind", choices=sorted(KINDS), default="plain")
     commands = parser.add_subparsers(dest="command", required=True)
-    step = commands.add_parser("next", help="print the next run's name and arguments, and write its plan")
+    step = commands.add_parser("next", help="print the next run's name, bench and arguments, and write its plan")
     step.add_argument("runs", type=pathlib.Path)
     step.add_argument("--coarse", required=True, help="first values, with commas between them")
     table = commands.add_parser("table", help="write the note from a finished sweep")
@@ -305,7 +305,7 @@ def main():
         if words:
             name = f"{len(sweep.commands) + 1:02d}"
             (args.runs / f"{name}.plan").write_text(" ".join(words) + "\n")
-            print(name, *words)
+            print(name, kind.bench, *words)
         return 0
     except (SweepError, OSError, ValueError, KeyError, tomllib.TOMLDecodeError) as error:
         print(f"wake_cycles: {error}", file=sys.stderr)

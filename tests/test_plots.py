@@ -94,10 +94,16 @@ class Readers(unittest.TestCase):
                 with self.assertRaises(plots.DataError):
                     plots.read_refresh(table)
 
+    def write_wrdata(self, name, rows):
+        """An ngspice wrdata file of (time, values) rows, each value beside its own copy of the scale."""
+        path = self.path.with_name(name)
+        path.write_text("".join(" ".join(f"{time:.4e} {value:.4e}" for value in values) + "\n" for time, values in rows))
+        return path
+
     def retention(self, hold_core=0.0, ready_rises=True):
         """Two rows of retention.dat at 1.8 V: a refresh row from 1 to 3 us and a row from 4 to 6 us
         with CORE at hold_core and READY rising at 4.5 us."""
-        lines = []
+        rows = []
         for step in range(71):
             time = step * 0.1e-6
             awake = 1e-6 <= time < 3e-6 or 4e-6 <= time < 6e-6
@@ -106,11 +112,8 @@ class Readers(unittest.TestCase):
             ready = 1.8 if (1.5e-6 <= time < 3e-6 or (ready_rises and 4.5e-6 <= time < 6e-6)) else 0.0
             vbuf = 0.734 if awake else 0.0
             supply = -11e-6 if awake else -1e-9
-            values = (pd, core, core, ready, vbuf, supply)
-            lines.append(" ".join(f"{time:.4e} {value:.4e}" for value in values))
-        path = self.path.with_name("retention.dat")
-        path.write_text("\n".join(lines) + "\n")
-        return path
+            rows.append((time, (pd, core, core, ready, vbuf, supply)))
+        return self.write_wrdata("retention.dat", rows)
 
     def test_hold_trace(self):
         trace = plots.hold_trace(self.retention())
@@ -126,12 +129,11 @@ class Readers(unittest.TestCase):
             with self.subTest(path.name), self.assertRaises(plots.DataError):
                 plots.hold_trace(path)
 
-
     def warm(self, kinds=("cold", "hold", "warm")):
         """Rows of warm.dat at 1.8 V, one of each kind given, 2 us long and 1 us apart from 1 us, with
         READY rising 1 us after each release and SAMPLE high from 1.2 to 1.6 us in a warm row."""
         levels = {"cold": (1.8, 1.8), "hold": (0.0, 0.0), "warm": (1.8, 0.0)}
-        lines = []
+        rows = []
         for step in range(101):
             time = step * 0.1e-6
             row, since = (step - 10) // 30, (step - 10) % 30  # in steps of 0.1 us
@@ -140,11 +142,8 @@ class Readers(unittest.TestCase):
             if awake and kinds[row] == "warm" and 12 <= since < 16:
                 sample = 1.8
             ready = 1.8 if awake and since >= 10 else 0.0
-            values = (0.0 if awake else 1.8, core, sample, ready, 0.734 if awake else 0.0, 0.7, 0.7)
-            lines.append(" ".join(f"{time:.4e} {value:.4e}" for value in values))
-        path = self.path.with_name("warm.dat")
-        path.write_text("\n".join(lines) + "\n")
-        return path
+            rows.append((time, (0.0 if awake else 1.8, core, sample, ready, 0.734 if awake else 0.0, 0.7, 0.7)))
+        return self.write_wrdata("warm.dat", rows)
 
     def test_warm_traces(self):
         traces = plots.warm_traces(self.warm())
