@@ -118,7 +118,7 @@ The analog macro is ``roval`` (``spice/roval.spice``), and the sequencer is ``ro
    * - ready
      - roval_seq
      - output
-     - VBUF is within 7 mV of its final value
+     - VBUF is within 7 mV of its final value at the recommended ``wake_cycles``, except in the first row after a long power-down (Timing)
 
 Timing
 ------
@@ -155,7 +155,7 @@ While PD is high the macro is parked, BOOST is held high and READY is low. PD ri
      - falls on edge 52
      - edge max(10 + wake_cycles, 34)
 
-In retention mode a row is a hold row while the hold is valid and fewer than ``refresh_rows`` hold rows have passed since the last completed sample. Otherwise the row refreshes the hold. A refresh with a valid hold is a warm refresh row. Its output copy and follower start from the held PGH, as in a hold row, while the core starts beside them with the switch open. SAMPLE rises 24 cycles after the synchroniser lets go, once the core has settled, stays high for 20 cycles while PGH follows PG through the 50 kOhm, and falls. READY does not wait for SAMPLE. A refresh without a valid hold is a cold row. SAMPLE is high from release, as in a plain row, and falls after 30 cycles of the core's settling with CH joined and 20 more. READY in a cold row never comes before edge 34, which keeps it as honest as a plain row at the recommended least ``wake_cycles`` of 24. With ``refresh_rows = 0`` every row is a warm refresh row, which gives a plain row's fresh sample with a hold row's wake.
+In retention mode a row is a hold row while the hold is valid and fewer than ``refresh_rows`` hold rows have passed since the last completed sample. Otherwise the row refreshes the hold. A refresh with a valid hold is a warm refresh row. Its output copy and follower start from the held PGH, as in a hold row, while the core starts beside them with the switch open. SAMPLE rises 24 cycles after the synchroniser lets go, once the core has settled, stays high for 20 cycles while PGH follows PG through the 50 kOhm, and falls. READY does not wait for SAMPLE. A refresh without a valid hold is a cold row. SAMPLE is high from release, as in a plain row, and falls after 30 cycles of the core's settling with CH joined and 20 more. READY in a cold row never comes before edge 34, which keeps it as honest at the three corners as a plain row at the recommended least ``wake_cycles`` of 24. With ``refresh_rows = 0`` every row is a warm refresh row, which gives a plain row's fresh sample with a hold row's wake.
 
 The hold becomes valid, and its age and the row count restart, once a sample is complete, which is SAMPLE's fall on edge 46 of a warm refresh row or edge 52 of a cold row, whatever PD does afterwards. It stops being valid after ``rst_n``, after a change of ``retain``, after a power-down inside a cold row's window, and once it is 20,000 cycles (1 ms) old. A power-down inside a warm refresh row leaves the hold valid, and the next row is a warm refresh row again. CORE and SAMPLE show the next row's kind while PD is high, because the core wakes with PD itself, and SAMPLE falls in power-down one edge before CORE may. A row starts warm only if SAMPLE fell while PD was high before it, so a row whose power-down spans no clock edge after a cut sample window starts cold.
 
@@ -208,6 +208,8 @@ The specification's benches run plain rows at ``wake_cycles = 40``, which puts R
      - 7
      - 4.24 mV over the samples, 2.76 mV inside the limit; 10.02 mV at slow at 6
      - at least 9, READY about 0.95 us after release
+
+These least values hold for rows that start at the three corners. The first row after a long power-down, with PGH leaked towards VSS, wakes slowest and takes 2.03 us at the slow corner at 1.98 V (wake_slow_1v98, run Z). READY at 24 (about 1.7 us) and a cold row's READY on edge 34 both come earlier, so in that row VBUF fails the 7 mV bound when READY rises. Where that row matters, choose ``wake_cycles`` so that READY comes after the wake.
 
 The error rises steeply just below each least value, by more than 6 mV from 7 to 6 in a warm row, so we recommend two cycles more. A cold row's READY never comes before edge 34, which is a plain row's at 24. One ``wake_cycles`` serves every row of a mode, so in retention mode the warm rows' value sets the hold and warm refresh rows, and cold rows take their own least delay.
 
@@ -607,7 +609,7 @@ VREF against temperature at the three corners, from the model bench of run Z: th
 
 .. image:: wake.png
 
-A wake at typ from the wake bench of run Z, with the sequencer acting and ``wake_cycles = 40``. It is the first release after power-up, so CH starts empty. VBUF overshoots by about 125 mV after release and settles within 7 mV in 1.52 us, before READY.
+A wake at typ from the wake bench of run Z, with the sequencer acting and ``wake_cycles = 40``. It starts from the power-down operating point, as after a long power-down, with PGH drained towards VSS. VBUF overshoots by about 125 mV after release and settles within 7 mV in 1.52 us, before READY.
 
 .. image:: hold_row.png
 
@@ -911,6 +913,6 @@ Notes
 
 - The specification names ``res_xhigh_po`` for the PTAT resistor. In ngspice that model loses its temperature coefficient, so every drift figure would be about 20 mV better than silicon. The resistor is ``res_high_po``, whose coefficient (+529 ppm/K) and thermal noise simulate. The hold block's isolation resistor is ``res_high_po`` too.
 - Mismatch samples run at typ only, as the specification bounds it. The retention rows run without mismatch.
-- The first release after power-up finds CH empty and is the slowest wake. At the slow corner at 1.98 V it takes 2.03 us (wake_slow_1v98, run Z).
+- The slowest wake is the first release after a long power-down, when PGH has leaked towards VSS, the state from which the benches start. At the slow corner at 1.98 V it takes 2.03 us (wake_slow_1v98, run Z), after READY at ``wake_cycles`` 24.
 - Every row of the specification and every row of the project's own is met, and ``signoff/pending`` is empty.
 - The clocked sequencer cannot see a power-down that spans no clock edge. In retention mode PD must therefore stay high over at least two edges, as the timing rules say. A row whose power-down spans no edge starts with CORE and SAMPLE as the row before it ended, and one that starts with SAMPLE still high is cold.

@@ -410,3 +410,23 @@ One repair was asked of the landing that drew every leaf.
      - moderate
      - A bench of the hold row with that step and a row of the project's own, hold_supply_step, at most 1 mV at every corner. The drawn PGH run between VDD shields brought it to 1.01 mV at slow, and the hold's resistor in an nwell on VDD to 0.69 mV (design notes).
      - hold_supply_step in run V
+
+Review of the fast wake's landing
+---------------------------------
+
+One repair was asked of the landing that brought the fast wake.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - Repair 10
+     - In the first row after a long power-down, with PGH leaked towards VSS, READY at ``wake_cycles`` 24 comes before VBUF is within 7 mV.
+     - moderate
+     - The datasheet names the exception and that row's wake.
+     - wake_slow_1v98, run Z

@@ -158,7 +158,7 @@ With the sample switch closed, CH loads PG in every plain row and in every refre
      - 63.2
      - 1.49 / 1.53 / 1.99
 
-The wake bench's release is the first after power-up, when CH starts empty and the core must charge it through the resistor. We kept 50 kOhm for the margin, because every wake stays well inside READY's 2.45 us at wake_cycles = 40. The core itself stays as it is drawn, so a stronger second stage was not an option.
+The wake bench's release starts from the power-down operating point, as after a long power-down, with PGH drained towards VSS, so the core must charge CH through the resistor. We kept 50 kOhm for the margin, because every wake stays well inside READY's 2.45 us at wake_cycles = 40. The core itself stays as it is drawn, so a stronger second stage was not an option.
 
 Boost bias from the follower's own diode
 ----------------------------------------

@@ -168,7 +168,7 @@ The hold becomes valid, and its age and the row count restart, once SAMPLE falls
 
 `make crossings` runs each block's shortest bench once at the crossings of process, supply and temperature that the specification's ranges allow beyond the three locked corners, and writes the table to `doc/crossings.rst`. Its corners live in `crossings/roval_crossings.toml`, outside `signoff/`, so CI does not run it. The committed table came from a clean clone of 351db90 with every leaf extracted and the wires between leaves estimated (run S), and all 234 of its results are met, the retention rows included. The crossings have not been run again with the macro drawn, so they do not cover the drawn top level or the hold's well. sf and fs now also run at 1.62 V, cold, and at 1.98 V, hot. VREF came within 5% of the top of its window at ss with low R and C (770.6 mV) and at the four fs crossings (764.4 to 764.6 mV). We list these and do not make them rows, because the specification bounds VREF at typical process, 27 C and 1.8 V alone. The supply crossings that came closest to a limit are kept as rows of the project's own on the locked corners. In run S the retention bench's crossings from ff, 1.62 V on were run two at a time by hand with the Makefile's command and `--out`, because one after another they would have taken two hours.
 
-`make wake-cycles`, also outside CI, finds the least `wake_cycles` that keeps the READY error within 7 mV at every corner and over the 30 mismatch samples, for plain rows (frame_ready, `doc/wake_cycles.rst`) and for warm rows, the hold and warm refresh rows of the retention mode (warm_ready, `doc/wake_cycles_warm.rst`). `make -j2 wake-cycles` runs both kinds side by side. On the drawn macro with the fast wake (run Y, a clean clone of 0112f0c, 19 min 44 s with four jobs for each kind) the least plain value is 22, with 0.78 mV of margin over the samples, as in run W before the start-up changed, and we still recommend at least 24, where the worst error at the corners is 3.13 mV. The least warm value is 7, with 2.76 mV of margin over the samples, against 10.02 mV at 6 at the slow corner, and we recommend at least 9. The plan had budgeted 12 for warm rows. Run W (a clean clone of 808bf13) had found 22 for plain rows with 0.90 mV of margin, and run T (on 351db90, the leaves extracted and the wires estimated) 21.
+`make wake-cycles`, also outside CI, finds the least `wake_cycles` that keeps the READY error within 7 mV at every corner and over the 30 mismatch samples, for plain rows (frame_ready, `doc/wake_cycles.rst`) and for warm rows, the hold and warm refresh rows of the retention mode (warm_ready, `doc/wake_cycles_warm.rst`). `make -j2 wake-cycles` runs both kinds side by side. On the drawn macro with the fast wake (run Y, a clean clone of 0112f0c, 19 min 44 s with four jobs for each kind) the least plain value is 22, with 0.78 mV of margin over the samples, as in run W before the start-up changed, and we still recommend at least 24 for rows that start at the three corners (the datasheet's Timing gives the exception), where the worst error at the corners is 3.13 mV. The least warm value is 7, with 2.76 mV of margin over the samples, against 10.02 mV at 6 at the slow corner, and we recommend at least 9. The plan had budgeted 12 for warm rows. Run W (a clean clone of 808bf13) had found 22 for plain rows with 0.90 mV of margin, and run T (on 351db90, the leaves extracted and the wires estimated) 21.
 
 ## Faults
 
